@@ -1,0 +1,41 @@
+# SITAR track-and-hold macro
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BUILD := build
+
+.PHONY: all rtl sfdr test check level-shift overrange clean
+
+all: rtl
+
+# sequencer, compiled as the wake bench loads it
+rtl: $(BUILD)/rtl/sitar_seq.vvp
+
+$(BUILD)/rtl/sitar_seq.vvp: rtl/sitar_seq.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $<
+
+# main job: the sfdr bench at the typical corner
+sfdr: rtl
+	signoff sim signoff/sitar.toml sfdr --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: rtl test
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config | tee $(BUILD)/signoff-$$(basename $$config .toml).log; \
+	  tail -n 1 $(BUILD)/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || exit 1; \
+	done
+
+# recorded runs outside the locked corners
+level-shift:
+	$(PYTHON) scripts/corner_run.py benches/level_shift.sp --process sf --vdd 3.6 --vdig 1.08 --temp -40 \
+	  --folder $(BUILD)/level_shift | tee doc/runs/level_shift.txt
+
+overrange: rtl
+	$(PYTHON) scripts/overrange.py --folder $(BUILD)/overrange | tee doc/runs/overrange.txt
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,63 @@
+SITAR sfdr bench: 29/64 x 10 GHz tone, 10 GS/s, comparator pair load
+.include ip/sitar.sp
+.include benches/lib/comparator.sp
+.include benches/lib/fixture.sp
+
+.param fclk=10e9
+.param fin={29/64*fclk}
+.param vcm={vdd-0.3}
+.param ain=0.15
+
+* supplies
+VCC vcc 0 {vdd}
+VDDL vddl 0 {vdig}
+VCCB vccb 0 {vdd}
+
+* enables, held on through 1 kohm
+VEB enb_s 0 {vdig}
+VEC enc_s 0 {vdig}
+REB enb_s en_bias 1k
+REC enc_s en_clk 1k
+
+* reference current, measured at the pin
+XIREF iref_s vccb 0 bench_iref
+VIREF iref_s iref 0
+
+* input tone from 50 ohm, 300 mVppd at the pins
+VINP inp_s 0 dc {vcm} sin({vcm} {ain} {fin} 0 0 0)
+VINN inn_s 0 dc {vcm} sin({vcm} {-ain} {fin} 0 0 0)
+RINP inp_s inp 50
+RINN inn_s inn 50
+
+* 10 GHz clock from 50 ohm, 20 ps edges, tracking while CKP is high
+VCKP ckp_s 0 pulse({vcm-0.15} {vcm+0.15} 0 20p 20p 30p 100p)
+VCKN ckn_s 0 pulse({vcm+0.15} {vcm-0.15} 0 20p 20p 30p 100p)
+RCKP ckp_s ckp 50
+RCKN ckn_s ckn 50
+
+* macro
+XDUT inp inn ckp ckn outp outn iref en_bias en_clk vcc vddl 0 sitar
+
+* comparator pair, strobed in hold
+VSTP stp 0 pulse({vdd-1.65} {vdd-1.35} 75p 15p 15p 20p 100p)
+VSTN stn 0 pulse({vdd-1.35} {vdd-1.65} 75p 15p 15p 20p 100p)
+XCMP outp outn stp stn vccb 0 sitar_comparator_pair
+
+.control
+save v(outp) v(outn) v(inp) v(inn) i(VCC) i(VDDL) v(iref) i(VIREF)
+tran 0.5p 8.4n 0 1p
+let vout = v(outp) - v(outn)
+let vin = v(inp) - v(inn)
+let pvcc = -v(vcc)*i(VCC)
+let pvddl = -v(vddl)*i(VDDL)
+let piref = v(iref)*i(VIREF)
+meas tran p_vcc avg pvcc from=2n to=8.4n
+meas tran p_vddl avg pvddl from=2n to=8.4n
+meas tran p_iref avg piref from=2n to=8.4n
+echo "supply_vcc_w = $&p_vcc"
+echo "supply_vddl_w = $&p_vddl"
+echo "supply_iref_w = $&p_iref"
+linearize vout vin
+wrdata sfdr_out.txt vout vin
+.endc
+.end

@@ -1,0 +1,147 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading it against the
+specification and working each case by hand with the kit's model cards. The
+table keeps each finding that held, what was changed, and which bench or run
+now covers it. A bench named here runs in ``signoff run signoff/sitar.toml``
+unless the row says it is a make target.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the clock frozen in hold, the follower Q5 alone supplies the output
+       pair's base current and conducts, so a static AC reads -24 to -33 dB
+       whatever C_FF is.
+     - blocks feedthrough
+     - Feedthrough is taken from a transient that tracks, then holds for 1 ns
+       under a 5 GHz tone. The held tone is fitted with a droop line and
+       divided by the 5 GHz track gain.
+     - ac bench (transient part)
+   * - R2
+     - An npn helper puts the bias reference at two Vbe, 1.57 to 1.72 V, and
+       the helper itself at 2.1 to 2.9 V Vce.
+     - breaks Vce rule
+     - The reference sits under an hv NMOS cascode, and the helper is an hv
+       NMOS source follower biased near 0.5 mA.
+     - wake bench (vce_max), stab bench
+   * - R3
+     - In power-down the gated IREF node floats, and a 1 uA probe on it turns
+       the helper on (0.5 to 1.7 mA). Probes on bases at VCC return current
+       through the supply pin.
+     - breaks open_bases and power_down
+     - An hv NMOS pulls the gated IREF node to VEE in power-down. The pin
+       currents come from a run without probes, the open bases from a second
+       run.
+     - pd bench (two runs)
+   * - R4
+     - During wake-up Q4 conducts at 1.55 to 1.83 V while C_H discharges, and
+       the reverse race happens at power-down entry.
+     - breaks Vce rule
+     - With bias on and the clock off, the clock followers stay off and their
+       pull-ups hold both switch bases at VCC. H is released with EN_BIAS and
+       the followers with EN_CLK. At power-down EN_CLK falls one cycle before
+       EN_BIAS.
+     - wake bench (vce_max through wake-up and a reset from run); the edge
+       order in the sequencer's own bench, which comes with the complete
+       sequencer
+   * - R5
+     - The hold switch Q3 sits at 2 Vbe (1.76 V typical, 2.02 V at ss_cold) off
+       and about 1.55 V while switching.
+     - breaks Vce rule
+     - An npn cascode on Q3 with its base near VCC - 0.4 V.
+     - wake bench (vce_max); ``make overrange`` (twice full scale, clocked)
+   * - R6
+     - The replica Q7 runs at 1.6 to 2.15 V, and the comparator's input devices
+       at 1.8 to 1.9 V.
+     - breaks Vce rule
+     - An npn cascode on Q7; the comparator pair has a cascoded input pair.
+     - wake bench (vce_max); the comparator's own print in its scratch run
+   * - R7
+     - With g_m R_ED/2 of 4 to 6, the input pair's HD3 is -43 to -57 dBc and
+       SFDR 37 to 41 dB at ff_hot.
+     - blocks sfdr at ff_hot
+     - The pair is sized for I(R_ED + 2 r_E) near 0.42 V (g_m R_ED/2 near 8),
+       with the output buffer making up the gain. The SFDR budget is added in
+       amplitude.
+     - sfdr bench at ff_hot
+   * - R8
+     - C_FF/C_be spans 0.95 to 1.30 of its typical ratio over the corners,
+       which leaves -37.7 dB at ff_hot, and -32.5 dB with an 8-emitter
+       follower.
+     - costs feedthrough margin
+     - Q5 has at most 4 emitters and C_FF is centred near 0.9 of the typical
+       C_be.
+     - ac bench at every corner (extracted once the core is drawn)
+   * - R9
+     - Recharging the cascode gate line from a 100 uA replica takes about
+       38 ns, and a slow helper node 14 ns.
+     - blocks wake
+     - The cascode gate line keeps its run level in power-down from a few uA,
+       and the helper runs near 0.5 mA.
+     - wake bench at ss_cold; stab bench
+   * - R10
+     - A ratioed level shifter does not flip at VDDL 1.08 V with VCC 3.6 V, sf,
+       -40 C, a legal point that no locked corner covers.
+     - blocks wake, uncovered by the corners
+     - Ratio-free, current-limited level shifters sized at that point.
+     - ``make level-shift`` (recorded in doc/runs)
+   * - R11
+     - A ready count of 1 raises READY together with the clock release.
+     - breaks wake into settled tracking
+     - Counts below 2 give 2.
+     - the sequencer's self-checking bench, which comes with the complete
+       sequencer
+   * - R12
+     - A power printed as a negative number, or a signed model gap, passes
+       under a lone maximum.
+     - hides failures
+     - Powers, currents and the model gap are printed as magnitudes.
+     - measurement tests (negative power)
+   * - R13
+     - The wake target of 12 ns at ss_cold was below its own budget sum.
+     - planning error
+     - The target is 14 ns.
+     - wake bench at ss_cold
+
+Second review
+-------------
+
+Two more cases were raised against the plan after the first cut was planned.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A reset in run drops EN_CLK and EN_BIAS together, so the H pull-ups
+       and the tail shut-off race the parking of the switch bases, and Q4 can
+       see up to 2.1 V at 3.0 V and -40 C.
+     - breaks Vce rule
+     - The bias block orders the shutdown itself. Its internal bias enable is
+       EN_BIAS or a copy of EN_CLK whose falling edge is delayed by about
+       2 ns, so the tails and the H pull-ups act only after the clock
+       followers are parked.
+     - wake bench, which ends with a reset from run
+   * - S2
+     - A track time constant tau0 (1 + k h) is odd in h, so it cancels in the
+       differential output and cannot give the sampler's third-order
+       distortion. The model would then sit near 56 dB against 45 to 50 dB on
+       transistors.
+     - breaks model agreement
+     - The model's time constant is to be even in the differential signal,
+       tau0 (1 + k h^2), with k fitted to the sampler's HD3 at high input
+       frequency, apart from the static c3.
+     - not built yet: listed with the model in signoff/pending

@@ -1,0 +1,38 @@
+* sitar_clkbuf: 10 GHz clock buffer to the sampler switches
+.subckt sitar_clkbuf CKP CKN CKT CKH PUC_B TC1 TC2 TET TEH VCC VEE
+
+* termination
+XRTP CKP CCT VEE rppd w=4u l=0.5u b=0           ; 50 ohm per side
+XRTN CKN CCT VEE rppd w=4u l=0.5u b=0
+XCCT CCT VCC cap_cmim w=20u l=20u               ; common-mode return
+
+* stage 1
+XQ1P A1N CKP TC1 VEE npn13G2 Nx=2               ; 2 mA per emitter unit, near peak fT
+XQ1N A1P CKN TC1 VEE npn13G2 Nx=2
+XR1P VCC A1P VEE rppd w=4u l=0.75u b=0          ; 75 ohm, 0.3 V swing at 4 mA
+XR1N VCC A1N VEE rppd w=4u l=0.75u b=0
+XW1P A1P VEE cparasitic c=6f
+XW1N A1N VEE cparasitic c=6f
+
+* stage 2
+* Driven straight from stage 1 without a level shift. The on device then sees
+* 0.3 V of forward base-collector bias, which costs little at this swing.
+XQ2P A2N A1P TC2 VEE npn13G2 Nx=4               ; drives the follower bases
+XQ2N A2P A1N TC2 VEE npn13G2 Nx=4
+XR2P VCC A2P VEE rppd w=4u l=0.75u b=0          ; 75 ohm, 0.3 V swing at 4 mA
+XR2N VCC A2N VEE rppd w=4u l=0.75u b=0
+XW2P A2P VEE cparasitic c=8f
+XW2N A2N VEE cparasitic c=8f
+
+* followers to the switch bases
+XQET VCC A2P TET VEE npn13G2 Nx=4               ; 4 mA, 6 ohm out into two switch bases
+XQEH VCC A2N TEH VEE npn13G2 Nx=4
+XRST TET CKT VEE rppd w=4u l=0.2u b=0            ; about 20 ohm, damps the follower into the base line
+XRSH TEH CKH VEE rppd w=4u l=0.2u b=0
+XWT CKT VEE cparasitic c=12f                     ; line to the sampler switches
+XWH CKH VEE cparasitic c=12f
+
+* parking pull-ups, on while the clock is disabled
+XMPT CKT PUC_B VCC VCC sg13_hv_pmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=14.2u pd=10.8u
+XMPH CKH PUC_B VCC VCC sg13_hv_pmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=14.2u pd=10.8u
+.ends sitar_clkbuf

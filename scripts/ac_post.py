@@ -1,0 +1,47 @@
+"""Figures of the ac bench: track bandwidth from the source, hold feedthrough at 5 GHz."""
+
+import os
+import sys
+
+import numpy as np
+
+import sitar_measure as measure
+
+TONE = 5e9
+# The clock stops in hold at the pins at 1.96 ns; the first 100 ps after it
+# are left out so that the fit sees only the held output.
+HOLD_START = 2.06e-9
+HOLD_STOP = 2.98e-9
+
+
+def figures(folder):
+    response = measure.read_columns(os.path.join(folder, "ac_out.txt"), 2)
+    frequency, gain = response[:, 0], response[:, 1]
+    bandwidth = measure.bandwidth_hz(frequency, gain)
+    track_gain = float(np.interp(TONE, frequency, gain))
+
+    record = measure.read_columns(os.path.join(folder, "ft_out.txt"), 4)
+    time, vout, vsource = record[:, 0], record[:, 1], record[:, 3]
+    held = measure.tone_in_hold(time, vout, TONE, HOLD_START, HOLD_STOP)
+    source = measure.tone_in_hold(time, vsource, TONE, HOLD_START, HOLD_STOP)
+    return {
+        "bw_track_ghz": bandwidth / 1e9,
+        "gain_db": 20 * np.log10(gain[0]),
+        "feedthrough_db": measure.ratio_db(held, source * track_gain),
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        result = figures(folder)
+    except measure.MeasureError as error:
+        print(f"ac_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

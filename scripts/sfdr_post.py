@@ -1,0 +1,47 @@
+"""Figures of the sfdr bench: held-sample SINAD and SFDR, active power."""
+
+import os
+import sys
+
+import sitar_measure as measure
+
+PERIOD = 100e-12
+CYCLES = 29
+WINDOWS = 64
+# The first recorded hold phase starts at the pins 60 ps into the 21st clock
+# period; reads sit after the clock buffer and output buffer delays.
+FIRST_HOLD = 2.06e-9
+READS = (50e-12, 75e-12)
+
+def figures(folder):
+    table = measure.read_columns(os.path.join(folder, "sfdr_out.txt"), 4)
+    time, vout, vin = table[:, 0], table[:, 1], table[:, 3]
+    reads = measure.hold_reads(time, vout, PERIOD, FIRST_HOLD, READS, WINDOWS)
+    supplies = measure.read_figures(os.path.join(folder, "run.log"),
+                                    ["supply_vcc_w", "supply_vddl_w", "supply_iref_w"])
+    power = sum(measure.magnitude(value) for value in supplies.values())
+
+    pins = measure.hold_reads(time, vin, PERIOD, FIRST_HOLD, (0.0,), WINDOWS)
+    pin_amplitude, _ = measure.sine_fit(pins[:, 0], CYCLES)
+    out_amplitude, _ = measure.sine_fit(reads[:, -1], CYCLES)
+    return {
+        "hold_sinad_db": measure.hold_sinad_db(reads, CYCLES),
+        "sfdr_db": measure.sfdr_db(reads[:, -1], CYCLES),
+        "power_mw": power * 1e3,
+        "vin_mvppd": 2e3 * pin_amplitude,
+        "vout_mvppd": 2e3 * out_amplitude,
+    }
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        result = figures(folder)
+    except measure.MeasureError as error:
+        print(f"sfdr_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+if __name__ == "__main__":
+    sys.exit(main())

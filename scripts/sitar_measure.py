@@ -1,0 +1,209 @@
+"""Measurements on SITAR bench output: held samples, spectra, bandwidth, settling."""
+
+import math
+import re
+
+import numpy as np
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+# file readers
+
+def read_columns(path, columns):
+    """Numeric table written by ngspice wrdata; every row must have `columns` values."""
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+    rows = []
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if len(fields) != columns:
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from error
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: values that are not finite")
+    return data
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def read_figures(path, names):
+    """Last value printed as `name = number` in an ngspice log, for each name."""
+    found = {}
+    try:
+        with open(path) as handle:
+            for line in handle:
+                match = FIGURE.match(line)
+                if match and match.group(1) in names:
+                    found[match.group(1)] = float(match.group(2))
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path}: no value for {', '.join(missing)}")
+    return found
+
+
+# held samples
+
+def hold_reads(time, value, period, first_hold, offsets, windows):
+    """Values at `offsets` after the start of each of `windows` hold phases."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError("time axis is not increasing")
+    starts = first_hold + period * np.arange(windows)
+    instants = starts[:, None] + np.asarray(offsets, dtype=float)[None, :]
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise MeasureError("read instants fall outside the record")
+    return np.interp(instants, time, value)
+
+
+def sine_fit(samples, cycles):
+    """Least-squares sine of `cycles` periods over the record; returns (amplitude, fitted)."""
+    samples = np.asarray(samples, dtype=float)
+    count = samples.size
+    if count < 4:
+        raise MeasureError("too few samples for a sine fit")
+    phase = 2 * math.pi * cycles * np.arange(count) / count
+    basis = np.column_stack([np.ones(count), np.cos(phase), np.sin(phase)])
+    coefficients, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    amplitude = math.hypot(coefficients[1], coefficients[2])
+    return amplitude, basis @ coefficients
+
+
+def hold_sinad_db(reads, cycles):
+    """SINAD of every read of each hold window against one sine fitted to the windows."""
+    reads = np.asarray(reads, dtype=float)
+    if reads.ndim != 2 or reads.shape[1] < 1:
+        raise MeasureError("reads must be windows x reads")
+    amplitude, fitted = sine_fit(reads.mean(axis=1), cycles)
+    residual = reads - fitted[:, None]
+    noise = np.mean(residual ** 2)
+    if amplitude == 0:
+        raise MeasureError("no signal in the held samples")
+    if noise == 0:
+        return math.inf
+    return 10 * math.log10(amplitude ** 2 / 2 / noise)
+
+
+def sfdr_db(samples, cycles):
+    """SFDR of a coherent record: fundamental bin against the largest other bin but DC."""
+    samples = np.asarray(samples, dtype=float)
+    count = samples.size
+    if count < 8 or not 0 < cycles < count / 2:
+        raise MeasureError("record too short or tone outside the first Nyquist zone")
+    if math.gcd(int(cycles), count) != 1:
+        raise MeasureError("tone cycles and record length share a factor")
+    power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
+    fundamental = power[cycles]
+    spurs = np.delete(power[1:], cycles - 1)
+    if fundamental == 0:
+        raise MeasureError("no signal at the tone bin")
+    worst = spurs.max()
+    if worst == 0:
+        return math.inf
+    return 10 * math.log10(fundamental / worst)
+
+
+# frequency response
+
+def bandwidth_hz(frequency, magnitude):
+    """-3 dB frequency relative to the lowest-frequency magnitude."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency axis is not increasing")
+    if magnitude[0] <= 0:
+        raise MeasureError("no gain at the lowest frequency")
+    level = 20 * np.log10(np.maximum(magnitude, 1e-30) / magnitude[0])
+    below = np.nonzero(level <= -3.0103)[0]
+    if below.size == 0:
+        raise MeasureError("response never falls 3 dB inside the sweep")
+    index = below[0]
+    if index == 0:
+        raise MeasureError("response starts below its own reference")
+    x0, x1 = np.log10(frequency[index - 1]), np.log10(frequency[index])
+    y0, y1 = level[index - 1], level[index]
+    return 10 ** (x0 + (-3.0103 - y0) * (x1 - x0) / (y1 - y0))
+
+
+def tone_in_hold(time, value, frequency, start, stop):
+    """Amplitude of a tone in a held record, fitted together with a droop line."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    window = (time >= start) & (time <= stop)
+    if start < time[0] or stop > time[-1] or np.count_nonzero(window) < 8:
+        raise MeasureError("hold window outside the record or too short")
+    local = time[window] - start
+    phase = 2 * math.pi * frequency * local
+    basis = np.column_stack([np.ones(local.size), local, np.cos(phase), np.sin(phase)])
+    coefficients, *_ = np.linalg.lstsq(basis, value[window], rcond=None)
+    return math.hypot(coefficients[2], coefficients[3])
+
+
+def ratio_db(numerator, denominator):
+    if numerator < 0 or denominator <= 0:
+        raise MeasureError("ratio of magnitudes needs a positive denominator")
+    if numerator == 0:
+        return -math.inf
+    return 20 * math.log10(numerator / denominator)
+
+
+# settling
+
+def settle_time(times, values, settled, tolerance):
+    """First time after which every value stays within tolerance x |settled| of settled."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    settled = np.broadcast_to(np.asarray(settled, dtype=float), values.shape)
+    if times.size == 0 or times.shape != values.shape:
+        raise MeasureError("settling needs matching, non-empty times and values")
+    outside = np.abs(values - settled) > tolerance * np.abs(settled)
+    if outside[-1]:
+        raise MeasureError("output has not settled by the end of the record")
+    if not outside.any():
+        return times[0]
+    return times[np.nonzero(outside)[0][-1] + 1]
+
+
+# device checks
+
+def worst_vce(vce, current, threshold):
+    """Highest Vce over time of one device while its collector current exceeds threshold."""
+    vce = np.asarray(vce, dtype=float)
+    conducting = np.asarray(current, dtype=float) > threshold
+    if vce.shape != conducting.shape:
+        raise MeasureError("voltage and current records differ in length")
+    if not conducting.any():
+        return None
+    return float(vce[conducting].max())
+
+
+def open_nodes(plain, probed, probe_current, limit_ohm):
+    """Names whose voltage moves more than probe_current x limit_ohm under the probe."""
+    if set(plain) != set(probed):
+        raise MeasureError("probed and plain runs list different nodes")
+    if probe_current <= 0:
+        raise MeasureError("probe current must be positive")
+    return sorted(name for name in plain
+                  if abs(probed[name] - plain[name]) / probe_current > limit_ohm)
+
+
+def magnitude(value):
+    """Powers, currents and gaps are printed as magnitudes."""
+    if not math.isfinite(value):
+        raise MeasureError(f"figure is not finite: {value}")
+    return abs(value)

@@ -1,0 +1,95 @@
+"""Flattened view of the macro's bipolar devices, read from SPICE subcircuits."""
+
+from sitar_measure import MeasureError
+
+HBT_MODELS = {"npn13g2", "npn13g2l", "npn13g2v"}
+
+
+def logical_lines(text):
+    """Lines with comments removed and continuations joined, lower case."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise MeasureError("continuation line with nothing to continue")
+            lines[-1] += " " + stripped[1:]
+        else:
+            lines.append(stripped)
+    return [line.lower() for line in lines]
+
+
+def parse_subcircuits(texts):
+    """Subcircuit name -> (ports, instance list of (name, nodes, model))."""
+    subcircuits = {}
+    current = None
+    for text in texts:
+        for line in logical_lines(text):
+            fields = line.split()
+            if fields[0] == ".subckt":
+                if current is not None:
+                    raise MeasureError(f"nested .subckt {fields[1]}")
+                ports = [field for field in fields[2:] if "=" not in field]
+                current = (fields[1], ports, [])
+            elif fields[0] == ".ends":
+                if current is None:
+                    raise MeasureError(".ends without .subckt")
+                subcircuits[current[0]] = (current[1], current[2])
+                current = None
+            elif current is not None and fields[0].startswith("x"):
+                positional = [field for field in fields[1:] if "=" not in field]
+                if len(positional) < 2:
+                    raise MeasureError(f"instance without nodes: {line}")
+                current[2].append((fields[0], positional[:-1], positional[-1]))
+    if current is not None:
+        raise MeasureError(f".subckt {current[0]} has no .ends")
+    return subcircuits
+
+
+def flatten_hbts(subcircuits, top, instance, connections):
+    """Every HBT below `instance` of subcircuit `top`, as ngspice names it.
+
+    Returns (device, collector, base, emitter) tuples: the device is the name
+    to read as @DEVICE[ic], the nodes are flattened node names.
+    """
+    if top not in subcircuits:
+        raise MeasureError(f"no subcircuit {top}")
+    ports, instances = subcircuits[top]
+    if len(ports) != len(connections):
+        raise MeasureError(f"{instance}: {len(connections)} nodes for {len(ports)} ports of {top}")
+    mapping = dict(zip(ports, connections))
+
+    def node(name):
+        if name in mapping:
+            return mapping[name]
+        if name in ("0", "gnd"):
+            return "0"
+        return f"{instance}.{name}"
+
+    devices = []
+    for name, nodes, model in instances:
+        path = f"{instance}.{name}"
+        if model in HBT_MODELS:
+            if len(nodes) < 3:
+                raise MeasureError(f"{path}: HBT with fewer than three nodes")
+            devices.append((f"q.{path}.q{model}", node(nodes[0]), node(nodes[1]), node(nodes[2])))
+        elif model in subcircuits:
+            devices.extend(flatten_hbts(subcircuits, model, path, [node(n) for n in nodes]))
+    return devices
+
+
+MACRO_PINS = ["inp", "inn", "ckp", "ckn", "outp", "outn", "iref", "en_bias", "en_clk",
+              "vcc", "vddl", "0"]
+COMPARATOR_PINS = ["outp", "outn", "stp", "stn", "vccb", "0"]
+
+
+def bench_hbts(texts, top="sitar", instance="xdut", connections=MACRO_PINS):
+    """HBTs of one instance in a bench, from the given netlist texts."""
+    subcircuits = parse_subcircuits(texts)
+    devices = flatten_hbts(subcircuits, top, instance, list(connections))
+    if not devices:
+        raise MeasureError(f"{instance} has no HBT")
+    return devices

@@ -1,0 +1,200 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+
+import sitar_measure as measure  # noqa: E402
+import sitar_netlist as netlist  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def coherent(amplitudes, count=64):
+    """Sum of cosines, bin -> amplitude, over a coherent record."""
+    index = np.arange(count)
+    return sum(amp * np.cos(2 * np.pi * k * index / count + 0.3 * k)
+               for k, amp in amplitudes.items())
+
+
+# SFDR
+
+def test_sfdr_known_spur():
+    samples = coherent({29: 1.0, 23: 0.01})
+    assert measure.sfdr_db(samples, 29) == pytest.approx(40.0, abs=0.01)
+
+
+@pytest.mark.parametrize("spurs", [{23: 0.01, 6: 0.005}, {23: 0.005, 6: 0.01}])
+def test_sfdr_picks_the_larger_spur_in_either_order(spurs):
+    samples = coherent({29: 1.0, **spurs})
+    assert measure.sfdr_db(samples, 29) == pytest.approx(40.0, abs=0.01)
+
+
+def test_sfdr_ignores_dc_and_counts_halved_amplitude():
+    samples = coherent({29: 0.5, 23: 0.01}) + 0.3
+    assert measure.sfdr_db(samples, 29) == pytest.approx(33.98, abs=0.01)
+
+
+def test_sfdr_rejects_tone_sharing_a_factor():
+    with pytest.raises(measure.MeasureError):
+        measure.sfdr_db(coherent({16: 1.0}), 16)
+
+
+# SINAD of held reads
+
+def test_hold_sinad_known_error():
+    sine = coherent({29: 1.0})
+    reads = np.column_stack([sine + 0.01, sine - 0.01])
+    assert measure.hold_sinad_db(reads, 29) == pytest.approx(10 * math.log10(0.5 / 1e-4), abs=0.01)
+
+
+def test_hold_sinad_sees_droop_between_reads():
+    sine = coherent({29: 1.0})
+    steady = measure.hold_sinad_db(np.column_stack([sine, sine]), 29)
+    drooped = measure.hold_sinad_db(np.column_stack([sine, 0.9 * sine]), 29)
+    assert steady > 100
+    # the fit lands on the mean of the reads, 0.95, and each read misses it by 0.05
+    assert drooped == pytest.approx(20 * math.log10(0.95 / 0.05), abs=0.01)
+
+
+def test_hold_sinad_of_noise_alone_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.hold_sinad_db(np.zeros((64, 2)), 29)
+
+
+# hold-window reads
+
+def test_hold_reads_pick_the_held_value():
+    time = np.linspace(0, 1e-9, 2001)
+    # track for the first half of each 100 ps period, hold the value of the edge after
+    period = 100e-12
+    sampled = np.floor(time / period + 0.5)
+    value = np.where((time % period) < 50e-12, -1.0, sampled)
+    reads = measure.hold_reads(time, value, period, 50e-12, (20e-12, 40e-12), 5)
+    assert reads[:, 0] == pytest.approx([1, 2, 3, 4, 5])
+    assert reads[:, 1] == pytest.approx([1, 2, 3, 4, 5])
+
+
+def test_hold_reads_outside_record_fail():
+    time = np.linspace(0, 1e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.hold_reads(time, time, 100e-12, 50e-12, (40e-12,), 11)
+
+
+# bandwidth and feedthrough
+
+def test_bandwidth_of_a_known_pole():
+    frequency = np.logspace(8, 11, 121)
+    gain = 0.8 / np.sqrt(1 + (frequency / 12e9) ** 2)
+    assert measure.bandwidth_hz(frequency, gain) == pytest.approx(12e9, rel=0.01)
+
+
+def test_bandwidth_never_reached_fails():
+    frequency = np.logspace(8, 9, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.bandwidth_hz(frequency, np.ones_like(frequency))
+
+
+def test_tone_in_hold_with_droop():
+    time = np.linspace(0, 1e-9, 1001)
+    value = 0.12 - 5e6 * time + 0.003 * np.sin(2 * np.pi * 5e9 * time + 0.4)
+    assert measure.tone_in_hold(time, value, 5e9, 0.1e-9, 0.95e-9) == pytest.approx(0.003, rel=1e-3)
+
+
+def test_ratio_db_sign():
+    assert measure.ratio_db(0.02, 1.0) == pytest.approx(-33.98, abs=0.01)
+    assert measure.ratio_db(2.0, 1.0) == pytest.approx(6.02, abs=0.01)
+
+
+# settling
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_settle_time_of_a_known_edge(sign):
+    tau = 2e-9
+    times = np.arange(0, 30e-9, 0.1e-9)
+    values = sign * 0.15 * (1 - np.exp(-times / tau))
+    settled = measure.settle_time(times, values, sign * 0.15, 0.01)
+    assert settled == pytest.approx(tau * math.log(100), abs=0.1e-9)
+
+
+def test_settle_time_after_a_late_glitch():
+    times = np.arange(0, 10e-9, 1e-9)
+    values = np.full(times.size, 0.15)
+    values[6] = 0.10
+    assert measure.settle_time(times, values, 0.15, 0.01) == pytest.approx(7e-9)
+
+
+def test_settle_time_unsettled_fails():
+    times = np.arange(0, 10e-9, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(times, np.linspace(0, 0.1, times.size), 0.15, 0.01)
+
+
+# device checks
+
+def test_worst_vce_counts_only_conducting_samples():
+    vce = np.array([2.0, 1.2, 1.4, 0.3])
+    current = np.array([1e-9, 2e-3, 1e-3, 4e-3])
+    assert measure.worst_vce(vce, current, 10e-6) == pytest.approx(1.4)
+    assert measure.worst_vce(vce, np.zeros(4), 10e-6) is None
+
+
+def test_open_nodes_finds_the_high_impedance_node():
+    plain = {"a": 0.0, "b": 3.3, "c": 1.0}
+    probed = {"a": 0.0005, "b": 3.31, "c": 1.6}
+    assert measure.open_nodes(plain, probed, 1e-6, 100e3) == ["c"]
+    assert measure.open_nodes(probed, plain, 1e-6, 100e3) == ["c"]
+
+
+def test_magnitude_of_negative_power():
+    assert measure.magnitude(-0.137) == pytest.approx(0.137)
+    with pytest.raises(measure.MeasureError):
+        measure.magnitude(float("nan"))
+
+
+# readers
+
+def test_read_columns_and_figures():
+    data = measure.read_columns(os.path.join(CASES, "wrdata_two_columns.txt"), 2)
+    assert data.shape == (3, 2)
+    assert data[2, 1] == pytest.approx(-0.25)
+    figures = measure.read_figures(os.path.join(CASES, "run_log.txt"), ["supply_vcc_w", "t_bias_s"])
+    assert figures["supply_vcc_w"] == pytest.approx(-0.1386)
+    assert figures["t_bias_s"] == pytest.approx(2.05e-8)
+
+
+def test_read_columns_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(str(tmp_path / "absent.txt"), 2)
+
+
+def test_read_columns_garbled_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(os.path.join(CASES, "wrdata_garbled.txt"), 2)
+
+
+def test_read_figures_missing_name_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_figures(os.path.join(CASES, "run_log.txt"), ["power_mw"])
+
+
+# netlist
+
+def test_macro_hbts_flattened_names():
+    with open(os.path.join(CASES, "hierarchy.sp")) as handle:
+        devices = netlist.bench_hbts([handle.read()], connections=["inp", "inn", "vcc", "0"])
+    assert devices == [
+        ("q.xdut.xa.xq1.qnpn13g2", "xdut.xa.c1", "inp", "xdut.tail"),
+        ("q.xdut.xa.xq2.qnpn13g2", "vcc", "xdut.xa.c1", "0"),
+        ("q.xdut.xb.xq1.qnpn13g2", "xdut.xb.c1", "inn", "xdut.tail"),
+        ("q.xdut.xb.xq2.qnpn13g2", "vcc", "xdut.xb.c1", "0"),
+    ]
+
+
+def test_macro_hbts_port_count_mismatch_fails():
+    text = ".subckt leaf a b\nXQ a b 0 0 npn13G2\n.ends\n.subckt sitar vcc\nX1 vcc leaf\n.ends\n"
+    with pytest.raises(measure.MeasureError):
+        netlist.bench_hbts([text], connections=["vcc"])
