@@ -1,4 +1,4 @@
-SITAR dc bench: untrimmed input-referred offset in static track
+SITAR dc bench: untrimmed input-referred offset in static track, from a transient
 .include ip/sitar.sp
 .include benches/lib/comparator.sp
 .include benches/lib/fixture.sp
@@ -14,9 +14,9 @@ REB enb_s en_bias 1k
 REC enc_s en_clk 1k
 XIREF iref vccb 0 bench_iref
 
-* input at common mode, then 10 mV differential
-VINP inp_s 0 dc {vcm}
-VINN inn_s 0 dc {vcm}
+* input at common mode, then 10 mV differential from 2 ns
+VINP inp_s 0 pwl(0 {vcm} 2n {vcm} 2.05n {vcm+0.005})
+VINN inn_s 0 pwl(0 {vcm} 2n {vcm} 2.05n {vcm-0.005})
 RINP inp_s inp 50
 RINN inn_s inn 50
 
@@ -33,16 +33,16 @@ VSTN stn 0 {vdd-1.35}
 XCMP outp outn stp stn vccb 0 sitar_comparator_pair
 
 .control
-op
-let vzero = v(outp) - v(outn)
-let vplus = v(inp_s) + 0.005
-let vminus = v(inn_s) - 0.005
-alter VINP dc = $&vplus
-alter VINN dc = $&vminus
-op
-let vstep = v(outp) - v(outn)
-let gain = (vstep - op1.vzero) / 0.01
-let offset = -1000 * op1.vzero / gain
+save v(outp) v(outn) v(inp) v(inn)
+tran 2p 4n 0 5p
+let vout = v(outp) - v(outn)
+let vpin = v(inp) - v(inn)
+meas tran vzero avg vout from=1.5n to=2n
+meas tran pzero avg vpin from=1.5n to=2n
+meas tran vstep avg vout from=3.5n to=4n
+meas tran pstep avg vpin from=3.5n to=4n
+let gain = (vstep - vzero) / (pstep - pzero)
+let offset = 1000 * (pzero - vzero / gain)
 echo "dc_gain = $&gain"
 echo "offset_mv = $&offset"
 .endc

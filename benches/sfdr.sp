@@ -44,16 +44,16 @@ VSTN stn 0 pulse({vdd-1.35} {vdd-1.65} 75p 15p 15p 20p 100p)
 XCMP outp outn stp stn vccb 0 sitar_comparator_pair
 
 .control
-save v(outp) v(outn) v(inp) v(inn) i(VCC) i(VDDL) v(iref) i(VIREF)
-tran 0.5p 8.4n 0 1p
+save v(outp) v(outn) v(inp) v(inn) v(vcc) v(vddl) v(iref) i(VCC) i(VDDL) i(VIREF)
+tran 0.5p 8.5n 0 1p
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 let pvcc = -v(vcc)*i(VCC)
 let pvddl = -v(vddl)*i(VDDL)
 let piref = v(iref)*i(VIREF)
-meas tran p_vcc avg pvcc from=2n to=8.4n
-meas tran p_vddl avg pvddl from=2n to=8.4n
-meas tran p_iref avg piref from=2n to=8.4n
+meas tran p_vcc avg pvcc from=2n to=8.5n
+meas tran p_vddl avg pvddl from=2n to=8.5n
+meas tran p_iref avg piref from=2n to=8.5n
 echo "supply_vcc_w = $&p_vcc"
 echo "supply_vddl_w = $&p_vddl"
 echo "supply_iref_w = $&p_iref"

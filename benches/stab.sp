@@ -6,8 +6,8 @@ Vdl vddl 0 {vdig}
 
 * reference current source
 Iref_b rb 0 100u
-XMb1 rb rb vcc vcc sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMb2 iref rb vcc vcc sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMb1 rb rb vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XMb2 iref rb vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * tail loads
 Vtpp tpp 0 1.8

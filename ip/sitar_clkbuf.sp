@@ -33,6 +33,8 @@ XWT CKT VEE cparasitic c=12f                     ; line to the sampler switches
 XWH CKH VEE cparasitic c=12f
 
 * parking pull-ups, on while the clock is disabled
-XMPT CKT PUC_B VCC VCC sg13_hv_pmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=14.2u pd=10.8u
-XMPH CKH PUC_B VCC VCC sg13_hv_pmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=14.2u pd=10.8u
+* With both lines parked at VCC the saturated switch pairs draw up to 4 mA of
+* base current from each line, so the pull-ups are sized for about 0.25 V drop.
+XMPT CKT PUC_B VCC VCC sg13_hv_pmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.7u pd=43u
+XMPH CKH PUC_B VCC VCC sg13_hv_pmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.7u pd=43u
 .ends sitar_clkbuf

@@ -5,7 +5,7 @@ import sys
 
 import sitar_measure as measure
 import sitar_netlist as netlist
-from sitar_spice import ROOT, environment, macro_texts, run_deck
+from sitar_spice import ROOT, environment, macro_texts, run_with_fallback
 
 PROBE = 1e-6
 LIMIT_OHM = 100e3
@@ -17,25 +17,27 @@ SITAR power-down {title}
 .include {root}/ip/sitar.sp
 .include {root}/benches/lib/comparator.sp
 .include {root}/benches/lib/fixture.sp
+* power-down from its operating point, taken over a transient
 .param vcm={{vdd-0.3}}
 
-* supplies ramped from zero, because HBT self-heating stalls at zero current;
 * the bench's own mirror and comparators have a supply of their own
-VCC vcc 0 pwl(0 0 1n {{vdd}})
-VDDL vddl 0 pwl(0 0 1n {{vdig}})
-VCCB vccb 0 pwl(0 0 1n {{vdd}})
+VCC vcc 0 {{vdd}}
+VDDL vddl 0 {{vdig}}
+VCCB vccb 0 {{vdd}}
 XIREF iref_s vccb 0 bench_iref
 VIREF iref_s iref 0
 
-* enables low, input at common mode, clock running
+* enables low
 VEB en_bias 0 0
 VEC en_clk 0 0
-VINP inp_s 0 pwl(0 0 1n {{vcm}})
-VINN inn_s 0 pwl(0 0 1n {{vcm}})
+
+* input at common mode, clock running
+VINP inp_s 0 {{vcm}}
+VINN inn_s 0 {{vcm}}
 RINP inp_s inp 50
 RINN inn_s inn 50
-VCKP ckp_s 0 pulse({{vcm-0.15}} {{vcm+0.15}} 1n 20p 20p 30p 100p)
-VCKN ckn_s 0 pulse({{vcm+0.15}} {{vcm-0.15}} 1n 20p 20p 30p 100p)
+VCKP ckp_s 0 pulse({{vcm-0.15}} {{vcm+0.15}} 0 20p 20p 30p 100p)
+VCKN ckn_s 0 pulse({{vcm+0.15}} {{vcm-0.15}} 0 20p 20p 30p 100p)
 RCKP ckp_s ckp 50
 RCKN ckn_s ckn 50
 
@@ -46,10 +48,10 @@ XCMP outp outn stp stn vccb 0 sitar_comparator_pair
 {probes}
 .control
 save i(VCC) i(VDDL) i(VIREF) {saves}
-tran 2p 6n 0 10p
-meas tran i_vcc avg i(VCC) from=5n to=6n
-meas tran i_vddl avg i(VDDL) from=5n to=6n
-meas tran i_iref avg i(VIREF) from=5n to=6n
+tran 2p 3n 0 10p
+meas tran i_vcc avg i(VCC) from=2n to=3n
+meas tran i_vddl avg i(VDDL) from=2n to=3n
+meas tran i_iref avg i(VIREF) from=2n to=3n
 echo "i_vcc_a = $&i_vcc"
 echo "i_vddl_a = $&i_vddl"
 echo "i_iref_a = $&i_iref"
@@ -62,7 +64,7 @@ echo "i_iref_a = $&i_iref"
 def base_lines(bases):
     saves = " ".join(f"v({node})" for node in bases)
     prints = "\n".join(
-        f"meas tran base{index} avg v({node}) from=5.5n to=6n\necho \"base{index}_v = $&base{index}\""
+        f"meas tran base{index} avg v({node}) from=2n to=3n\necho \"base{index}_v = $&base{index}\""
         for index, node in enumerate(bases))
     return saves, prints
 
@@ -75,12 +77,13 @@ def main():
         bases = sorted({base for _device, _collector, base, _emitter in devices} - {"0"})
         saves, prints = base_lines(bases)
         names = [f"base{index}_v" for index in range(len(bases))]
-        common = dict(header=header, cells=cells, root=ROOT, saves=saves, bases=prints)
+        common = dict(header="{header}", cells=cells, root=ROOT, saves=saves, bases=prints)
 
-        plain_log = run_deck(folder, "pd", DECK.format(title="currents", probes="", **common))
+        plain_log, start = run_with_fallback(folder, "pd", DECK.format(title="currents", probes="",
+                                                                        **common), header)
         probes = "\n".join(f"IPROBE{index} 0 {node} {PROBE}" for index, node in enumerate(bases))
-        probed_log = run_deck(folder, "pd_probes", DECK.format(title="with base probes",
-                                                               probes=probes, **common))
+        probed_log, probed_start = run_with_fallback(
+            folder, "pd_probes", DECK.format(title="with base probes", probes=probes, **common), header)
 
         currents = measure.read_figures(plain_log, ["i_vcc_a", "i_vddl_a", "i_iref_a"])
         plain = measure.read_figures(plain_log, names)
@@ -90,6 +93,9 @@ def main():
         print(f"pd_bench: {error}", file=sys.stderr)
         return 1
 
+    for label, origin in (("plain", start), ("probed", probed_start)):
+        if origin != "own":
+            print(f"note: the {label} run started from the {origin}")
     total = sum(measure.magnitude(value) for value in currents.values())
     print(f"ipd_ua = {total * 1e6:.4f}")
     for name, value in currents.items():

@@ -11,7 +11,7 @@ WINDOWS = 64
 # The first recorded hold phase starts at the pins 60 ps into the 21st clock
 # period; reads sit after the clock buffer and output buffer delays.
 FIRST_HOLD = 2.06e-9
-READS = (50e-12, 75e-12)
+READS = (45e-12, 62e-12)
 
 def figures(folder):
     table = measure.read_columns(os.path.join(folder, "sfdr_out.txt"), 4)

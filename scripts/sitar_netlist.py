@@ -1,5 +1,7 @@
 """Flattened view of the macro's bipolar devices, read from SPICE subcircuits."""
 
+import re
+
 from sitar_measure import MeasureError
 
 HBT_MODELS = {"npn13g2", "npn13g2l", "npn13g2v"}
@@ -9,7 +11,7 @@ def logical_lines(text):
     """Lines with comments removed and continuations joined, lower case."""
     lines = []
     for raw in text.splitlines():
-        line = raw.split(";", 1)[0].rstrip()
+        line = re.split(r";|\s\$", raw, maxsplit=1)[0].rstrip()
         stripped = line.strip()
         if not stripped or stripped.startswith("*"):
             continue

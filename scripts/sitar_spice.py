@@ -9,6 +9,13 @@ from sitar_measure import MeasureError
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FAILURE = re.compile(r"^\s*error|simulation interrupted|timestep too small|no such vector",
                      re.IGNORECASE)
+# A run that stalls at its very first time steps failed at its start as well.
+OP_FAILURE = re.compile(r"operating point could not be simulated|transient op failed|"
+                        r"initial timepoint|dc solution failed|"
+                        r"timestep too small; time = [0-9.]+e-1[0-9],", re.IGNORECASE)
+NODE = re.compile(r"^([A-Za-z0-9_.#]+)\s*=\s*([-+0-9.eE]+)\s*$")
+CORNER_SECTIONS = (("cornerMOSlv", "mos_tt"), ("cornerMOShv", "mos_tt"), ("cornerRES", "res_typ"),
+                   ("cornerCAP", "cap_typ"), ("cornerHBT", "hbt_typ"), ("cornerDIO", "dio_tt"))
 
 
 def run_deck(folder, name, text):
@@ -25,6 +32,70 @@ def run_deck(folder, name, text):
     if done.returncode != 0 or errors:
         raise MeasureError(f"{name} failed ({done.returncode}): {'; '.join(errors[:3])}")
     return log
+
+
+def nominal_header(text, typical):
+    """The run's header without mismatch, and with typical process and 27 C if asked."""
+    lines = []
+    for line in text.splitlines():
+        if line.lower().startswith(".lib"):
+            line = line.replace("_mismatch", "")
+            if typical:
+                for library, section in CORNER_SECTIONS:
+                    if library in line:
+                        line = f"{line.split()[0]} {line.split()[1]} {section}"
+        elif typical and line.lower().startswith(".temp"):
+            line = ".temp 27"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def split_control(text):
+    start = text.lower().index(".control")
+    stop = text.lower().index(".endc") + len(".endc")
+    return text[:start], text[start:stop], text[stop:]
+
+
+def run_with_fallback(folder, name, text, header):
+    """Run a transient deck; if its operating point fails, start it from a nearby one.
+
+    The nearby operating point is solved first without mismatch and then, if
+    that fails too, at typical process and 27 C. Its node voltages become
+    initial conditions and the transient runs with uic. Returns the log path
+    and the source of the operating point.
+    """
+    try:
+        return run_deck(folder, name, text.replace("{header}", header)), "own"
+    except MeasureError as error:
+        with open(os.path.join(folder, name + ".log")) as handle:
+            if not OP_FAILURE.search(handle.read()):
+                raise error
+    with open(header) as handle:
+        header_text = handle.read()
+    before, _control, after = split_control(text)
+    for typical, label in ((False, "without mismatch"), (True, "typical, 27 C")):
+        nominal = os.path.join(folder, f"{name}_start.spice")
+        with open(nominal, "w") as handle:
+            handle.write(nominal_header(header_text, typical))
+        control = f".control\nop\nprint all > {name}_start.txt\n.endc"
+        try:
+            run_deck(folder, name + "_start", (before + control + after).replace("{header}", nominal))
+        except MeasureError:
+            continue
+        conditions = []
+        with open(os.path.join(folder, f"{name}_start.txt")) as handle:
+            for line in handle:
+                match = NODE.match(line.strip())
+                if match and "#" not in match.group(1) and match.group(1) != "time":
+                    conditions.append(f".ic v({match.group(1)})={match.group(2)}")
+        if not conditions:
+            raise MeasureError(f"{name}: no node voltages from the start run")
+        with open(os.path.join(folder, f"{name}_ic.spice"), "w") as handle:
+            handle.write("\n".join(conditions) + "\n")
+        deck = re.sub(r"^(tran\s.*)$", r"\1 uic", text, flags=re.MULTILINE | re.IGNORECASE)
+        deck = deck.replace("{header}", header + f"\n.include {name}_ic.spice")
+        return run_deck(folder, name, deck), f"operating point {label}, uic"
+    raise MeasureError(f"{name}: no operating point, nor a start point without mismatch or at typical")
 
 
 def environment():
@@ -52,7 +123,8 @@ def hbt_records(devices):
     saves, writes = [], []
     for index, (device, collector, _base, emitter) in enumerate(devices):
         saves.append(f"@{device}[ic]")
-        writes.append(f"let vce{index} = v({collector}) - v({emitter})")
+        emitter_voltage = "0" if emitter == "0" else f"v({emitter})"
+        writes.append(f"let vce{index} = v({collector}) - {emitter_voltage}")
         writes.append(f"let ic{index} = @{device}[ic]")
         writes.append(f"wrdata hbt{index}.txt vce{index} ic{index}")
         for node in (collector, emitter):

@@ -8,15 +8,16 @@ import numpy as np
 
 import sitar_measure as measure
 import sitar_netlist as netlist
-from sitar_spice import ROOT, environment, hbt_records, macro_texts, run_deck
+from sitar_spice import ROOT, environment, hbt_records, macro_texts, run_with_fallback
 
 PERIOD = 100e-12
-READS = (50e-12, 75e-12)
+READS = (45e-12, 62e-12)
 CONDUCTING = 10e-6
-# Sequencer clock edges at 0.5 ns + k x 10 ns: bias_en rises on the third
-# edge after reset (two synchronizer stages), clk_en one edge later and
-# ready two edges after bias_en. Reset is asserted from run at 44 ns, which
-# drops both enables at once.
+# The run starts from the powered-down operating point. Sequencer clock edges
+# fall at 0.5 ns + k x 10 ns: bias_en rises on the third edge after reset (two
+# synchronizer stages), at 20.5 ns, clk_en one edge
+# later and ready two edges after bias_en. Reset is asserted from run at
+# 44 ns, which drops both enables at once.
 STOP = 47e-9
 RESET_AT = 44e-9
 
@@ -27,6 +28,11 @@ COMMON = """\
 .include {root}/benches/lib/comparator.sp
 .include {root}/benches/lib/fixture.sp
 .param vcm={{vdd-0.3}}
+
+* With reltol=1e-4 the time step collapses where the switch and tail HBTs
+* reach zero current at power-down entry (self-heating), so these runs use the
+* simulator's default of 1e-3.
+.option reltol=1e-3
 
 * input held at +150 mV from 50 ohm
 VINP inp_s 0 dc {{vcm+0.075}}
@@ -50,20 +56,21 @@ XCMP outp outn stp stn vccb 0 sitar_comparator_pair
 WAKE = """\
 SITAR wake from power-down under the sequencer
 {common}
-* supplies ramped from zero, because HBT self-heating stalls at zero current
-VCC vcc 0 pwl(0 0 1n {{vdd}})
-VCCB vccb 0 pwl(0 0 1n {{vdd}})
-VDDL vddl 0 pwl(0 0 1n {{vdig}})
+VCC vcc 0 {{vdd}}
+VCCB vccb 0 {{vdd}}
+VDDL vddl 0 {{vdig}}
 
 * sequencer, 100 MHz system clock, ready_cycles = 0 (the default count)
 VSYS sys 0 pulse(0 {{vdig}} 0.5n 50p 50p 4.95n 10n)
-VRST rst 0 pwl(0 0 0.3n 0 0.35n {{vdig}} {reset} {{vdig}} {reset_end} 0)
+* rst_n starts high and falls at 0.1 ns, so the asynchronous reset sees an edge
+VRST rst 0 pwl(0 {{vdig}} 0.1n {{vdig}} 0.15n 0 0.3n 0 0.35n {{vdig}} {reset} {{vdig}} {reset_end} 0)
 VREQ req 0 {{vdig}}
 .model tolog adc_bridge(in_low={{0.3*vdig}} in_high={{0.7*vdig}} rise_delay=1p fall_delay=1p)
-.model toana dac_bridge(out_low=0 out_high={{vdig}} t_rise=50p t_fall=50p)
+.model toana dac_bridge(out_low=0 out_high={{vdig}} out_undef=0 t_rise=50p t_fall=50p)
 Ain [sys rst req 0 0 0 0] [dsys drst dreq d3 d2 d1 d0] tolog
-.model sequencer d_cosim simulation="ivlng" sim_args=["{vvp}"]
+.model sequencer d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p
 Aseq [dsys drst dreq d3 d2 d1 d0] [dbias dclk dready] sequencer
+
 Aout [dbias dclk dready] [en_bias_d en_clk_d ready] toana
 REB en_bias_d en_bias 100
 REC en_clk_d en_clk 100
@@ -78,9 +85,9 @@ meas tran t_ready when v(ready)={half} rise=1
 echo "t_bias_s = $&t_bias"
 echo "t_clk_s = $&t_clk"
 echo "t_ready_s = $&t_ready"
+{writes}
 linearize vout
 wrdata wake_out.txt vout
-{writes}
 .endc
 .end
 """
@@ -133,12 +140,12 @@ def main():
                                             netlist.COMPARATOR_PINS)
         devices = macro + comparator
         vvp = build_sequencer(folder)
-        common = COMMON.format(header=header, cells=cells, root=ROOT)
+        common = COMMON.format(header="{header}", cells=cells, root=ROOT)
         saves, writes = hbt_records(devices)
-        log = run_deck(folder, "wake", WAKE.format(
+        log, start = run_with_fallback(folder, "wake", WAKE.format(
             common=common, vvp=vvp, saves=saves, writes=writes, stop=STOP,
-            reset=RESET_AT, reset_end=RESET_AT + 50e-12, half=level / 2))
-        run_deck(folder, "settled", SETTLED.format(common=common))
+            reset=RESET_AT, reset_end=RESET_AT + 50e-12, half=level / 2), header)
+        _, settled_start = run_with_fallback(folder, "settled", SETTLED.format(common=common), header)
 
         times = measure.read_figures(log, ["t_bias_s", "t_clk_s", "t_ready_s"])
         wake = measure.read_columns(os.path.join(folder, "wake_out.txt"), 2)
@@ -172,6 +179,9 @@ def main():
         print(f"wake_bench: {error}", file=sys.stderr)
         return 1
 
+    for label, origin in (("wake", start), ("settled", settled_start)):
+        if origin != "own":
+            print(f"note: the {label} run started from the {origin}")
     print(f"wake_ns = {(settle - times['t_bias_s']) * 1e9:.4f}")
     print(f"clk_after_bias_ns = {(times['t_clk_s'] - times['t_bias_s']) * 1e9:.4f}")
     print(f"ready_after_bias_ns = {(times['t_ready_s'] - times['t_bias_s']) * 1e9:.4f}")

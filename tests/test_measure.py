@@ -198,3 +198,17 @@ def test_macro_hbts_port_count_mismatch_fails():
     text = ".subckt leaf a b\nXQ a b 0 0 npn13G2\n.ends\n.subckt sitar vcc\nX1 vcc leaf\n.ends\n"
     with pytest.raises(measure.MeasureError):
         netlist.bench_hbts([text], connections=["vcc"])
+
+
+# start-point headers
+
+def test_nominal_header_drops_mismatch_and_can_go_typical():
+    import sitar_spice
+    with open(os.path.join(CASES, "header_ss_cold_mismatch.spice")) as handle:
+        text = handle.read()
+    plain = sitar_spice.nominal_header(text, typical=False)
+    assert "_mismatch" not in plain
+    assert "cornerHBT.lib hbt_wcs" in plain and ".temp -40" in plain
+    typical = sitar_spice.nominal_header(text, typical=True)
+    assert "cornerHBT.lib hbt_typ" in typical and "cornerMOSlv.lib mos_tt" in typical
+    assert ".temp 27" in typical and ".param vdd=3.0" in typical

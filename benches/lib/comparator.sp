@@ -4,8 +4,12 @@
 .subckt sitar_comparator INP INN STP STN QP QN VBN VCAS VCC VEE
 
 * cascoded input pair
-XQIP CIP INP EI VEE npn13G2 Nx=2                 ; 1 mA, about 20 fF at the macro output
-XQIN CIN INN EI VEE npn13G2 Nx=2
+XQIP CIP INP EIP VEE npn13G2 Nx=2                ; 1 mA, about 20 fF at the macro output
+XQIN CIN INN EIN VEE npn13G2 Nx=2
+* Without degeneration the pair switches fully at 150 mV and its third-harmonic
+* input current distorts the macro's output follower.
+XREP EIP EI VEE rppd w=2u l=0.38u b=0            ; 67 ohm
+XREN EIN EI VEE rppd w=2u l=0.38u b=0
 XQCP QN VCAS CIP VEE npn13G2 Nx=2                ; holds the input devices near 0.9 V Vce
 XQCN QP VCAS CIN VEE npn13G2 Nx=2
 XQTI EI VBN ETI VEE npn13G2 Nx=2                 ; 1 mA tail
@@ -20,7 +24,7 @@ XQLP QN QP EL VEE npn13G2 Nx=2
 XQLN QP QN EL VEE npn13G2 Nx=2
 XQSL EL STP ES VEE npn13G2 Nx=2                  ; latch while STP is high
 XQSD DUMP STN ES VEE npn13G2 Nx=2
-XQDC VCC VCAS DUMP VEE npn13G2 Nx=2              ; cascode keeps the dump device under 1.5 V
+XQDC VCC VCC DUMP VEE npn13G2 Nx=2               ; diode from VCC keeps the dump device near 1.3 V
 XQTL ES VBN ETL VEE npn13G2 Nx=4                 ; 2 mA tail, overrides the preamplifier
 XRTL ETL VEE VEE rppd w=4u l=0.5u b=0            ; 50 ohm, 0.1 V
 
@@ -33,12 +37,11 @@ XWQN QN VEE cparasitic c=5f
 
 .subckt sitar_comparator_pair INP INN STP STN VCC VEE
 
-* bias: tail line and cascode line from VCC
-XRB1 VCC VBX VEE rppd w=1u l=10u b=0             ; about 2.7 kohm, 0.5 mA reference
-XQB1 VBX VBN EB1 VEE npn13G2 Nx=1                ; 0.5 mA per emitter unit, as the tails
+* bias: diode reference for the tail line
+XRB1 VCC VBN VEE rppd w=1u l=18u b=0             ; 4.8 kohm, 0.5 mA reference at 3.3 V
+XQB1 VBN VBN EB1 VEE npn13G2 Nx=1                ; 0.5 mA per emitter unit, as the tails
 XRB2 EB1 VEE VEE rppd w=1u l=0.5u b=0            ; 200 ohm, 0.1 V
-XQBF VCC VBX VBN VEE npn13G2 Nx=1                ; helper for the tail bases
-XRBF VBN VEE VEE rppd w=1u l=20u b=0
+
 * The cascode line sits 0.3 V below VCC so that the dump cascode stays
 * under 1.5 V at -40 C while the input devices keep 0.9 V.
 XRC1 VCC VCAS VEE rppd w=1u l=0.9u b=0           ; 300 ohm

@@ -1,0 +1,95 @@
+Design notes
+============
+
+Each note is a failure met while the first transistor cut was built, with its
+cause and the fix. Figures come from schematic runs at the corner named.
+
+Tail cascodes on the degenerated emitters
+-----------------------------------------
+
+With the first bias block the whole macro peaked by 6.8 dB near 20 GHz at tt
+(AC from the source to the output). The input pair's split tails were sunk by
+240 um hv NMOS cascodes, whose drains put about 100 fF on each emitter. That
+capacitance sits in parallel with C_ED in the half circuit and moved the
+degeneration zero from 40 GHz to about 17 GHz, well below the pole it was
+meant to cancel. The output pair had the same fault with its 270 um cascodes.
+
+The input pair's cascodes are now 80 um (39 fF each) and C_ED was reduced from
+36 fF to 17 fF so that the total stays at the value the core was tuned with.
+The output pair's cascodes are 130 um (55 fF), which alone place its zero near
+35 GHz, so its bridging capacitor was removed. The response is then flat within
+0.35 dB at tt and 0.42 dB at ff_hot. The input pair's mirrors keep 0.25 V of
+Vce at ss_cold with the narrower cascodes.
+
+Operating point of the whole macro
+----------------------------------
+
+Newton with ngspice's default sparse solver failed on the whole macro at ff_hot
+and in 4 to 7 of 10 mismatch samples at tt, after gmin and source stepping.
+The blocks converge alone, and the failure moved between samples and corners
+with unrelated changes, so no single device was at fault. Starting guesses on
+the bias block's reference loop helped some runs and broke others. The KLU
+solver converges on every one of these points, so every simulation now runs
+with ``klu``. Note that KLU breaks ``.noise``, which no bench uses.
+
+Time step at power-down entry
+-----------------------------
+
+With ``reltol=1e-4`` the transient stalled ("timestep too small") at the
+moment the switch and tail HBTs reach zero current after both enables fall.
+The kit's HBT model carries self-heating, which is known to stall at zero
+current. The wake bench, which ends with a reset from run, therefore uses the
+simulator's default ``reltol=1e-3``.
+
+Comparator input current
+------------------------
+
+The comparator pair that loads the output first had an undegenerated input
+pair, which switches fully at 150 mV. Its third-harmonic input current flowing
+through the output followers set the buffer's HD3 at -50.7 dBc with two
+comparators per side. 67 ohm of emitter degeneration on each input device
+brought it to -57.9 dBc in the buffer's own run.
+
+Output buffer top-up current
+----------------------------
+
+An early output buffer topped up its followers from the replica tail through
+300 ohm. That current falls as the follower current rises, which undid the
+Vbe cancellation (gain 1.06, HD3 -55 dBc). The replica tail now only biases
+the cascode line.
+
+Input-stage linearity at ff_hot
+-------------------------------
+
+At the planned R_ED of 100 ohm the input stage's HD3 was -59.0 dBc at ff_hot.
+R_ED is 110 ohm, which costs gain (0.70 instead of about 0.76 from the pins to
+H).
+
+Bias block
+----------
+
+- The mirrors first sat at 0.19 V of Vce at ss_cold. The cascode gate keeper
+  was retuned.
+- The helper gate charged from the 100 uA reference in about 5 ns at wake-up.
+  It is now held at its run level in power-down from a replica level, with the
+  helper's drain switched open so that no current flows.
+- The cascode gate line dipped by 0.16 V when the tails turned on, because
+  their gate charge came from a 2 uA keeper. A 17 pF MOS capacitor and
+  give-back capacitors driven by the enables hold it.
+- A plain switch from the base line to the clock followers' tails disturbed
+  the other tails by 25% at clock-on. A one-fifth copy of the helper now drives
+  that line.
+- In power-down the mirror collectors floated up to the cascode gate level,
+  which gave 1.63 V of Vce at wake-up at ff_hot. Small PMOS clamps hold them.
+- IREF fell to 91.5 uA at ss_hot through the gate switches. They were
+  widened, and the bench's reference mirror is 20 um wide.
+
+Clock release after bias-on
+---------------------------
+
+With both clock lines parked at VCC the switch pairs saturate. If the lines
+fall to their run levels in 50 ps while the hold phase drains H, the follower
+Q5 turns back on with H too low and reaches 1.90 V of Vce at tt in the core's
+own run. A release over 0.5 ns with the track line held high, or over 2 ns or
+more, keeps it at 1.35 to 1.45 V. The wake bench's vce_max shows where the
+macro's own clock release lands.

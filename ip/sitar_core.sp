@@ -1,0 +1,55 @@
+* sitar_core: degenerated input pair and two switched-emitter-follower samplers
+.subckt sitar_core INP INN CKT CKH PUH_B HP HN TPP TPN TSP TSN VCC VEE
+
+* input pair
+XQ1P XN INP TPP VEE npn13G2 Nx=4                       $ 1 mA per emitter, near peak fT
+XQ1N XP INN TPN VEE npn13G2 Nx=4                       $ 1 mA per emitter, near peak fT
+XRCP VCC XP VEE rppd w=8u l=1.27u b=0                  $ 50 ohm, 0.2 V at 4 mA, 8 mA in hold
+XRCN VCC XN VEE rppd w=8u l=1.27u b=0                  $ 50 ohm, 0.2 V at 4 mA, 8 mA in hold
+XRED TPP TPN VEE rppd w=2u l=0.58u b=0                 $ 110 ohm, HD3 near -60 dBc at ff_hot
+XCED TPP TPN cap_cmim w=3.37u l=3.37u                  $ 17 fF, with 39 fF of tail drain per side the zero sits near 40 GHz
+
+* sampler P, follows XP
+XRBP XP BP VEE rppd w=4u l=0.885u b=0                  $ 75 ohm, base drops 0.5 V in hold
+XQ5P VCC BP HP VEE npn13G2 Nx=4                        $ low output resistance at 4 mA
+XCHP HP VCC cap_cmim w=10.75u l=10.75u                 $ 175 fF, about 50 dB kT/C SNR
+XQ4P HP CKT E4P VEE npn13G2 Nx=4                       $ track switch, 4 mA
+XRE4P E4P TSP VEE rppd w=14u l=0.54u b=0               $ 15 ohm
+XQ3P YP CKH E3P VEE npn13G2 Nx=4                       $ hold switch, 4 mA
+XRE3P E3P TSP VEE rppd w=14u l=0.54u b=0               $ 15 ohm
+XQCP BP CASB YP VEE npn13G2 Nx=4                       $ holds Q3 near Vbe - 0.3 V
+XQDP VCC HP BN VEE npn13G2 Nx=4                        $ C_FF, reverse-biased copy of Q5 junction
+XMUP HP PUH_B VCC VCC sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ parks H at VCC, leakage only
+
+* sampler N, follows XN
+XRBN XN BN VEE rppd w=4u l=0.885u b=0                  $ 75 ohm, base drops 0.5 V in hold
+XQ5N VCC BN HN VEE npn13G2 Nx=4                        $ low output resistance at 4 mA
+XCHN HN VCC cap_cmim w=10.75u l=10.75u                 $ 175 fF, about 50 dB kT/C SNR
+XQ4N HN CKT E4N VEE npn13G2 Nx=4                       $ track switch, 4 mA
+XRE4N E4N TSN VEE rppd w=14u l=0.54u b=0               $ 15 ohm
+XQ3N YN CKH E3N VEE npn13G2 Nx=4                       $ hold switch, 4 mA
+XRE3N E3N TSN VEE rppd w=14u l=0.54u b=0               $ 15 ohm
+XQCN BN CASB YN VEE npn13G2 Nx=4                       $ holds Q3 near Vbe - 0.3 V
+XQDN VCC HN BP VEE npn13G2 Nx=4                        $ C_FF, reverse-biased copy of Q5 junction
+XMUN HN PUH_B VCC VCC sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ parks H at VCC, leakage only
+
+* cascode bias
+* The divider is opened in power-down, so CASB rests at VCC through the top resistor.
+XRCT VCC CASB VEE rppd w=0.5u l=7.5u b=0               $ 4 kohm, CASB at VCC - 0.4 V
+XRCB CASB CASD VEE rppd w=0.5u l=55u b=0               $ 28 kohm, 100 uA divider
+XMCB CASD PUH_B VEE VEE sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ small against 28 kohm
+XCCB CASB VCC cap_cmim w=18.2u l=18.2u                 $ 0.5 pF, absorbs cascode base charge
+
+* wire loads
+XWXP XP VEE cparasitic c=3f
+XWXN XN VEE cparasitic c=3f
+XWBP BP VEE cparasitic c=3f
+XWBN BN VEE cparasitic c=3f
+XWHP HP VEE cparasitic c=4f
+XWHN HN VEE cparasitic c=4f
+XWYP YP VEE cparasitic c=1f
+XWYN YN VEE cparasitic c=1f
+XWTP TPP VEE cparasitic c=2f
+XWTN TPN VEE cparasitic c=2f
+
+.ends sitar_core

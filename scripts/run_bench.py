@@ -1,0 +1,44 @@
+"""Run a plain bench deck as a command bench, with a fallback start when its operating point fails."""
+
+import argparse
+import os
+import subprocess
+import sys
+
+import sitar_measure as measure
+from sitar_spice import environment, run_with_fallback
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck")
+    parser.add_argument("--post", help="measurement script run on the results")
+    options = parser.parse_args()
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        header, cells = environment()
+        with open(options.deck) as handle:
+            title, body = handle.read().split("\n", 1)
+        text = f"{title}\n.include {{header}}\n.include {cells}\n{body}"
+        log, start = run_with_fallback(folder, "run", text, header)
+    except (measure.MeasureError, OSError, ValueError) as error:
+        print(f"run_bench: {error}", file=sys.stderr)
+        return 1
+
+    if start != "own":
+        print(f"note: started from the {start}")
+    print(f"op_fallback = {0 if start == 'own' else 1}")
+    with open(log) as handle:
+        for line in handle:
+            if measure.FIGURE.match(line):
+                print(line.strip())
+    if options.post:
+        done = subprocess.run([sys.executable, options.post], capture_output=True, text=True)
+        sys.stdout.write(done.stdout)
+        sys.stderr.write(done.stderr)
+        return done.returncode
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
