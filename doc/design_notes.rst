@@ -93,3 +93,15 @@ Q5 turns back on with H too low and reaches 1.90 V of Vce at tt in the core's
 own run. A release over 0.5 ns with the track line held high, or over 2 ns or
 more, keeps it at 1.35 to 1.45 V. The wake bench's vce_max shows where the
 macro's own clock release lands.
+
+Sequencer clocked twice in the wake bench
+-----------------------------------------
+
+In the first wake runs bias_en and clk_en rose together, one system clock
+early. The analog-to-digital bridges into the sequencer had separate low and
+high thresholds, and an input between them is reported as unknown. Each
+50 ps clock edge therefore arrived as 0 to X to 1, two rising edges, and the
+synchronizer passed the request in one cycle. The bridges now have one
+threshold at VDDL/2. A reset that starts asserted gave no falling edge to the
+asynchronous reset either, so the bench starts rst_n high and pulls it low at
+0.1 ns.

@@ -65,6 +65,7 @@ XMpre NK LSB NREF VCC sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XMcr NREF VG CR VEE sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ tail cascode density, 100 uA
 XQr CR BL ER VEE npn13G2 Nx=1 $ 0.1 mA per emitter
 XRr ER VEE VEE rppd w=2u l=9.2u b=0 m=1 $ trimmed for 40:1 at tt
+XMkr VEE VK CR CR sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ clamp only, off in run
 XRg NREF HG VEE rppd w=2u l=1u b=0 $ loop break point of the stab bench
 XMhs HD PDB VCC VCC sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ helper drain switch, small drop
 XMh HD HG BL VEE sg13_hv_nmos w=50u l=0.45u ng=5 as=11p ad=11p ps=62.2u pd=62.2u $ five 10 um fingers, 0.55 mA
@@ -98,8 +99,8 @@ XMnh NK NK NB VEE sg13_hv_nmos w=0.15u l=0.45u ng=1 as=0.051p ad=0.051p ps=0.98u
 XRnb NB NE VEE rppd w=0.5u l=320u b=0 $ stands for the tail degeneration
 XQn NE NE VEE VEE npn13G2 Nx=1 $ smallest device, Vbe copy
 
-* The small NMOS beside each mirror holds its collector at VEE while the mirror
-* is off. Floating up to VG, the mirrors would start at 1.6 V Vce.
+* The small PMOS beside each mirror clamps its collector near VK + |Vtp|
+* in power-down. Floating up to VG, the mirrors would start at 1.6 V Vce.
 
 * input pair tails
 * The input pair's cascodes run at three times the density of the others. Their
@@ -108,53 +109,53 @@ XQn NE NE VEE VEE npn13G2 Nx=1 $ smallest device, Vbe copy
 XMtpp TPP VG Ctpp VEE sg13_hv_nmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83u $ narrow: its drain loads the degenerated emitters
 XQtpp Ctpp BL Etpp VEE npn13G2 Nx=10 m=2 $ 0.2 mA per emitter
 XRtpp Etpp VEE VEE rppd w=2u l=9u b=0 m=48 $ 12 units per mA, about 0.1 V
-XMktpp Ctpp PDB VEE VEE sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds the mirror collector at VEE while off
+XMktpp VEE VK Ctpp Ctpp sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ clamp only, off in run
 XMtpn TPN VG Ctpn VEE sg13_hv_nmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83u $ narrow: its drain loads the degenerated emitters
 XQtpn Ctpn BL Etpn VEE npn13G2 Nx=10 m=2 $ 0.2 mA per emitter
 XRtpn Etpn VEE VEE rppd w=2u l=9u b=0 m=48 $ 12 units per mA, about 0.1 V
-XMktpn Ctpn PDB VEE VEE sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds the mirror collector at VEE while off
+XMktpn VEE VK Ctpn Ctpn sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ clamp only, off in run
 
 * sampler tails
 XMtsp TSP VG Ctsp VEE sg13_hv_nmos w=300u l=0.45u ng=10 as=66p ad=57p ps=364.4u pd=303.8u $ wider for the 0.85 V node
 XQtsp Ctsp BL Etsp VEE npn13G2 Nx=10 m=2 $ 0.2 mA per emitter
 XRtsp Etsp VEE VEE rppd w=2u l=9u b=0 m=48 $ 12 units per mA, about 0.1 V
-XMktsp Ctsp PDB VEE VEE sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds the mirror collector at VEE while off
+XMktsp VEE VK Ctsp Ctsp sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ clamp only, off in run
 XMtsn TSN VG Ctsn VEE sg13_hv_nmos w=300u l=0.45u ng=10 as=66p ad=57p ps=364.4u pd=303.8u $ wider for the 0.85 V node
 XQtsn Ctsn BL Etsn VEE npn13G2 Nx=10 m=2 $ 0.2 mA per emitter
 XRtsn Etsn VEE VEE rppd w=2u l=9u b=0 m=48 $ 12 units per mA, about 0.1 V
-XMktsn Ctsn PDB VEE VEE sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds the mirror collector at VEE while off
+XMktsn VEE VK Ctsn Ctsn sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ clamp only, off in run
 
 * output buffer tails
 XMtop TOP VG Ctop VEE sg13_hv_nmos w=130u l=0.45u ng=8 as=29.6p ad=24.7p ps=166u pd=133u $ 55 fF drain, the output pair's degeneration capacitor
 XQtop Ctop BL Etop VEE npn13G2 Nx=5 m=3 $ 0.2 mA per emitter
 XRtop Etop VEE VEE rppd w=2u l=9u b=0 m=36 $ 12 units per mA, about 0.1 V
-XMktop Ctop PDB VEE VEE sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds the mirror collector at VEE while off
+XMktop VEE VK Ctop Ctop sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ clamp only, off in run
 XMton TON VG Cton VEE sg13_hv_nmos w=130u l=0.45u ng=8 as=29.6p ad=24.7p ps=166u pd=133u $ 55 fF drain, the output pair's degeneration capacitor
 XQton Cton BL Eton VEE npn13G2 Nx=5 m=3 $ 0.2 mA per emitter
 XRton Eton VEE VEE rppd w=2u l=9u b=0 m=36 $ 12 units per mA, about 0.1 V
-XMkton Cton PDB VEE VEE sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds the mirror collector at VEE while off
+XMkton VEE VK Cton Cton sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ clamp only, off in run
 XMtor TOR VG Ctor VEE sg13_hv_nmos w=180u l=0.45u ng=6 as=43.2p ad=34.2p ps=242.9u pd=182.3u $ wider for the 0.70 V node
 XQtor Ctor BL Etor VEE npn13G2 Nx=10 $ 0.2 mA per emitter
 XRtor Etor VEE VEE rppd w=2u l=9u b=0 m=24 $ 12 units per mA, about 0.1 V
-XMktor Ctor PDB VEE VEE sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds the mirror collector at VEE while off
+XMktor VEE VK Ctor Ctor sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ clamp only, off in run
 
 * clock buffer stage tails
 XMtc1 TC1 VG Ctc1 VEE sg13_hv_nmos w=240u l=0.45u ng=8 as=54.6p ad=45.6p ps=303.6u pd=243u $ node stays above 1.5 V
 XQtc1 Ctc1 BL Etc1 VEE npn13G2 Nx=10 m=2 $ 0.2 mA per emitter
 XRtc1 Etc1 VEE VEE rppd w=2u l=9u b=0 m=48 $ 12 units per mA, about 0.1 V
-XMktc1 Ctc1 PDB VEE VEE sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds the mirror collector at VEE while off
+XMktc1 VEE VK Ctc1 Ctc1 sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ clamp only, off in run
 XMtc2 TC2 VG Ctc2 VEE sg13_hv_nmos w=240u l=0.45u ng=8 as=54.6p ad=45.6p ps=303.6u pd=243u $ node stays above 1.5 V
 XQtc2 Ctc2 BL Etc2 VEE npn13G2 Nx=10 m=2 $ 0.2 mA per emitter
 XRtc2 Etc2 VEE VEE rppd w=2u l=9u b=0 m=48 $ 12 units per mA, about 0.1 V
-XMktc2 Ctc2 PDB VEE VEE sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds the mirror collector at VEE while off
+XMktc2 VEE VK Ctc2 Ctc2 sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ clamp only, off in run
 
 * clock follower tails
 XMtet TET VG Ctet VEE sg13_hv_nmos w=240u l=0.45u ng=8 as=54.6p ad=45.6p ps=303.6u pd=243u $ node stays above 1.5 V
 XQtet Ctet BLC Etet VEE npn13G2 Nx=10 m=2 $ 0.2 mA per emitter
 XRtet Etet VEE VEE rppd w=2u l=9u b=0 m=48 $ 12 units per mA, about 0.1 V
-XMktet Ctet PDC VEE VEE sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds the mirror collector at VEE while off
+XMktet VEE VK Ctet Ctet sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ clamp only, off in run
 XMteh TEH VG Cteh VEE sg13_hv_nmos w=240u l=0.45u ng=8 as=54.6p ad=45.6p ps=303.6u pd=243u $ node stays above 1.5 V
 XQteh Cteh BLC Eteh VEE npn13G2 Nx=10 m=2 $ 0.2 mA per emitter
 XRteh Eteh VEE VEE rppd w=2u l=9u b=0 m=48 $ 12 units per mA, about 0.1 V
-XMkteh Cteh PDC VEE VEE sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds the mirror collector at VEE while off
+XMkteh VEE VK Cteh Cteh sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ clamp only, off in run
 .ends sitar_bias

@@ -24,10 +24,12 @@ setcs sourcepath = ( $sourcepath '{root}' )
 
 def header(pdk, process, corner, temp, vdd, vdig):
     models = MODELS.format(pdk=pdk)
+    # the kit's diode corners are tt, ss and ff only
+    diodes = process if process in ("tt", "ss", "ff") else "tt"
     lines = [f"* {process}, res/cap/hbt {corner}, {temp} C, VCC {vdd} V, VDDL {vdig} V"]
     for library, section in (("cornerMOSlv", f"mos_{process}"), ("cornerMOShv", f"mos_{process}"),
                              ("cornerRES", f"res_{corner}"), ("cornerCAP", f"cap_{corner}"),
-                             ("cornerHBT", f"hbt_{corner}"), ("cornerDIO", f"dio_{process}")):
+                             ("cornerHBT", f"hbt_{corner}"), ("cornerDIO", f"dio_{diodes}")):
         lines.append(f".lib {models}/{library}.lib {section}")
     lines += [f".temp {temp}", f".param vdd={vdd}", f".param vdig={vdig}"]
     cells = sorted(set(glob.glob(os.path.join(ROOT, "ip", "sitar_*.sp"))))

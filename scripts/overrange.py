@@ -8,7 +8,7 @@ import sys
 import sitar_measure as measure
 import sitar_netlist as netlist
 from corner_run import SPICEINIT, header
-from sitar_spice import ROOT, hbt_records, run_deck
+from sitar_spice import ROOT, hbt_records, run_with_fallback
 
 CORNERS = {
     "tt": ("tt", "typ", 27, 3.3, 1.2),
@@ -18,7 +18,7 @@ CORNERS = {
 
 DECK = """\
 SITAR overrange: 600 mVppd at 4.53 GHz, clocked
-{header}
+.include {{header}}
 .include {root}/ip/sitar.sp
 .include {root}/benches/lib/comparator.sp
 .include {root}/benches/lib/fixture.sp
@@ -39,8 +39,8 @@ VCKN ckn_s 0 pulse({{vcm+0.15}} {{vcm-0.15}} 0 20p 20p 30p 100p)
 RCKP ckp_s ckp 50
 RCKN ckn_s ckn 50
 XDUT inp inn ckp ckn outp outn iref en_bias en_clk vcc vddl 0 sitar
-VSTP stp 0 pulse({{vdd-1.65}} {{vdd-1.35}} 75p 15p 15p 20p 100p)
-VSTN stn 0 pulse({{vdd-1.35}} {{vdd-1.65}} 75p 15p 15p 20p 100p)
+VSTP stp 0 pulse({{vdd-1.35}} {{vdd-1.05}} 75p 15p 15p 20p 100p)
+VSTN stn 0 pulse({{vdd-1.05}} {{vdd-1.35}} 75p 15p 15p 20p 100p)
 XCMP outp outn stp stn vccb 0 sitar_comparator_pair
 .control
 save {saves}
@@ -69,9 +69,13 @@ def main():
                     texts.append(handle.read())
             devices = netlist.bench_hbts(texts)
             saves, writes = hbt_records(devices)
-            run_deck(folder, "overrange", DECK.format(
-                header=header(pdk, process, corner, temp, vdd, vdig), root=ROOT,
-                saves=saves, writes=writes))
+            corner_header = os.path.join(folder, "header.spice")
+            with open(corner_header, "w") as handle:
+                handle.write(header(pdk, process, corner, temp, vdd, vdig)
+                             + ".option method=gear reltol=1e-4 klu\n")
+            _, start = run_with_fallback(folder, "overrange",
+                                         DECK.format(root=ROOT, saves=saves, writes=writes),
+                                         corner_header)
             worst = (0.0, "")
             for index, (device, *_nodes) in enumerate(devices):
                 record = measure.read_columns(os.path.join(folder, f"hbt{index}.txt"), 4)
@@ -82,7 +86,8 @@ def main():
             print(f"overrange {name}: {error}", file=sys.stderr)
             status = 1
             continue
-        print(f"overrange {name} (schematic): vce_max_v = {worst[0]:.4f} in {worst[1]}")
+        origin = "" if start == "own" else f", started from the {start}"
+        print(f"overrange {name} (schematic{origin}): vce_max_v = {worst[0]:.4f} in {worst[1]}")
     return status
 
 

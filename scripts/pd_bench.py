@@ -42,8 +42,8 @@ RCKP ckp_s ckp 50
 RCKN ckn_s ckn 50
 
 XDUT inp inn ckp ckn outp outn iref en_bias en_clk vcc vddl 0 sitar
-VSTP stp 0 {{vdd-1.65}}
-VSTN stn 0 {{vdd-1.35}}
+VSTP stp 0 {{vdd-1.35}}
+VSTN stn 0 {{vdd-1.05}}
 XCMP outp outn stp stn vccb 0 sitar_comparator_pair
 {probes}
 .control

@@ -60,9 +60,10 @@ def run_with_fallback(folder, name, text, header):
     """Run a transient deck; if its operating point fails, start it from a nearby one.
 
     The nearby operating point is solved first without mismatch and then, if
-    that fails too, at typical process and 27 C. Its node voltages become
-    initial conditions and the transient runs with uic. Returns the log path
-    and the source of the operating point.
+    that fails too, at typical process and 27 C. Its node voltages become .ic
+    lines, which hold the nodes for the run's own operating point and release
+    them when the transient starts. Starting with uic instead stalls at the
+    first time step. Returns the log path and the source of the start.
     """
     try:
         return run_deck(folder, name, text.replace("{header}", header)), "own"
@@ -86,15 +87,16 @@ def run_with_fallback(folder, name, text, header):
         with open(os.path.join(folder, f"{name}_start.txt")) as handle:
             for line in handle:
                 match = NODE.match(line.strip())
-                if match and "#" not in match.group(1) and match.group(1) != "time":
+                # inner nodes only: the bench's own nodes follow their sources, and
+                # an .ic on a bridge output stops XSPICE runs
+                if match and "#" not in match.group(1) and "." in match.group(1):
                     conditions.append(f".ic v({match.group(1)})={match.group(2)}")
         if not conditions:
             raise MeasureError(f"{name}: no node voltages from the start run")
         with open(os.path.join(folder, f"{name}_ic.spice"), "w") as handle:
             handle.write("\n".join(conditions) + "\n")
-        deck = re.sub(r"^(tran\s.*)$", r"\1 uic", text, flags=re.MULTILINE | re.IGNORECASE)
-        deck = deck.replace("{header}", header + f"\n.include {name}_ic.spice")
-        return run_deck(folder, name, deck), f"operating point {label}, uic"
+        deck = text.replace("{header}", header + f"\n.include {name}_ic.spice")
+        return run_deck(folder, name, deck), f"operating point {label}"
     raise MeasureError(f"{name}: no operating point, nor a start point without mismatch or at typical")
 
 

@@ -13,9 +13,8 @@ from sitar_spice import ROOT, environment, hbt_records, macro_texts, run_with_fa
 PERIOD = 100e-12
 READS = (45e-12, 62e-12)
 CONDUCTING = 10e-6
-# The run starts from the powered-down operating point. Sequencer clock edges
-# fall at 0.5 ns + k x 10 ns: bias_en rises on the third edge after reset (two
-# synchronizer stages), at 20.5 ns, clk_en one edge
+# Sequencer clock edges fall at 0.5 ns + k x 10 ns: bias_en rises on the
+# third edge after reset (two synchronizer stages), at 20.5 ns, clk_en one edge
 # later and ready two edges after bias_en. Reset is asserted from run at
 # 44 ns, which drops both enables at once.
 STOP = 47e-9
@@ -48,8 +47,8 @@ RCKN ckn_s ckn 50
 
 XDUT inp inn ckp ckn outp outn iref en_bias en_clk vcc vddl 0 sitar
 XIREF iref vccb 0 bench_iref
-VSTP stp 0 pulse({{vdd-1.65}} {{vdd-1.35}} 75p 15p 15p 20p 100p)
-VSTN stn 0 pulse({{vdd-1.35}} {{vdd-1.65}} 75p 15p 15p 20p 100p)
+VSTP stp 0 pulse({{vdd-1.35}} {{vdd-1.05}} 75p 15p 15p 20p 100p)
+VSTN stn 0 pulse({{vdd-1.05}} {{vdd-1.35}} 75p 15p 15p 20p 100p)
 XCMP outp outn stp stn vccb 0 sitar_comparator_pair
 """
 
@@ -65,22 +64,35 @@ VSYS sys 0 pulse(0 {{vdig}} 0.5n 50p 50p 4.95n 10n)
 * rst_n starts high and falls at 0.1 ns, so the asynchronous reset sees an edge
 VRST rst 0 pwl(0 {{vdig}} 0.1n {{vdig}} 0.15n 0 0.3n 0 0.35n {{vdig}} {reset} {{vdig}} {reset_end} 0)
 VREQ req 0 {{vdig}}
-.model tolog adc_bridge(in_low={{0.3*vdig}} in_high={{0.7*vdig}} rise_delay=1p fall_delay=1p)
+* One threshold for the logic inputs: between two thresholds the bridge
+* reports an unknown, and 0 to X to 1 clocks the sequencer twice.
+.model tolog adc_bridge(in_low={{0.5*vdig}} in_high={{0.5*vdig}} rise_delay=1p fall_delay=1p)
 .model toana dac_bridge(out_low=0 out_high={{vdig}} out_undef=0 t_rise=50p t_fall=50p)
 Ain [sys rst req 0 0 0 0] [dsys drst dreq d3 d2 d1 d0] tolog
 .model sequencer d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p
 Aseq [dsys drst dreq d3 d2 d1 d0] [dbias dclk dready] sequencer
 
-Aout [dbias dclk dready] [en_bias_d en_clk_d ready] toana
+* The powered-down operating point of the whole macro does not converge at
+* every corner, while the running one does. The bench therefore holds both
+* enables high until 1 ns, and the macro is powered down for 19.5 ns before the
+* sequencer's bias_en.
+.model either d_or(rise_delay=1p fall_delay=1p input_load=0)
+VPRE pre 0 pwl(0 {{vdig}} 1n {{vdig}} 1.05n 0)
+Apre [pre] [dpre] tolog
+Aeb [dbias dpre] denb either
+Aec [dclk dpre] denc either
+Aout [denb denc dready] [en_bias_d en_clk_d ready] toana
 REB en_bias_d en_bias 100
 REC en_clk_d en_clk 100
 
 .control
 save v(outp) v(outn) v(en_bias) v(en_clk) v(ready) {saves}
-tran 1p {stop} 0 2p
+* Every HBT is recorded, so the output is kept on a 2 ps grid to bound memory.
+option interp
+tran 2p {stop} 0 2p
 let vout = v(outp) - v(outn)
-meas tran t_bias when v(en_bias)={half} rise=1
-meas tran t_clk when v(en_clk)={half} rise=1
+meas tran t_bias when v(en_bias)={half} rise=1 from=2n
+meas tran t_clk when v(en_clk)={half} rise=1 from=2n
 meas tran t_ready when v(ready)={half} rise=1
 echo "t_bias_s = $&t_bias"
 echo "t_clk_s = $&t_clk"

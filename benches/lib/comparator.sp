@@ -12,7 +12,10 @@ XREP EIP EI VEE rppd w=2u l=0.38u b=0            ; 67 ohm
 XREN EIN EI VEE rppd w=2u l=0.38u b=0
 XQCP QN VCAS CIP VEE npn13G2 Nx=2                ; holds the input devices near 0.9 V Vce
 XQCN QP VCAS CIN VEE npn13G2 Nx=2
-XQTI EI VBN ETI VEE npn13G2 Nx=2                 ; 1 mA tail
+* The series resistor keeps the tail under 1.5 V while the macro output idles
+* near VCC - 0.7 V in power-down.
+XRTC EI CTI VEE rppd w=2u l=1.8u b=0             ; 250 ohm
+XQTI CTI VBN ETI VEE npn13G2 Nx=2                ; 1 mA tail
 XRTI ETI VEE VEE rppd w=2u l=0.5u b=0            ; 100 ohm, 0.1 V as the reference
 
 * shared loads
