@@ -32,15 +32,7 @@ def figures(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        result = figures(folder)
-    except measure.MeasureError as error:
-        print(f"ac_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return measure.report("ac_post", figures)
 
 
 if __name__ == "__main__":

@@ -32,16 +32,10 @@ def figures(folder):
         "vout_mvppd": 2e3 * out_amplitude,
     }
 
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        result = figures(folder)
-    except measure.MeasureError as error:
-        print(f"sfdr_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return measure.report("sfdr_post", figures)
+
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -202,6 +202,20 @@ def open_nodes(plain, probed, probe_current, limit_ohm):
                   if abs(probed[name] - plain[name]) / probe_current > limit_ohm)
 
 
+def report(tool, figures):
+    """Print `name = value` for each figure of the run in SIGNOFF_DIR; 1 on failure."""
+    import os
+    import sys
+    try:
+        result = figures(os.environ.get("SIGNOFF_DIR", "."))
+    except MeasureError as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
 def magnitude(value):
     """Powers, currents and gaps are printed as magnitudes."""
     if not math.isfinite(value):

@@ -56,7 +56,16 @@ def split_control(text):
     return text[:start], text[start:stop], text[stop:]
 
 
-def run_with_fallback(folder, name, text, header):
+XSPICE = re.compile(r"^(a\S*\s|\.model\s+\S+\s+(adc_bridge|dac_bridge|d_cosim|d_or))", re.IGNORECASE)
+
+
+def without_xspice(netlist, replacements):
+    """The netlist with its XSPICE instances and models replaced by plain sources."""
+    kept = [line for line in netlist.splitlines() if not XSPICE.match(line)]
+    return "\n".join(kept) + "\n" + replacements + "\n"
+
+
+def run_with_fallback(folder, name, text, header, digital_levels=""):
     """Run a transient deck; if its operating point fails, start it from a nearby one.
 
     The nearby operating point is solved first without mismatch and then, if
@@ -78,9 +87,12 @@ def run_with_fallback(folder, name, text, header):
         nominal = os.path.join(folder, f"{name}_start.spice")
         with open(nominal, "w") as handle:
             handle.write(nominal_header(header_text, typical))
+        # XSPICE parts stop the operating point from converging, so the start
+        # run replaces them by sources at their levels at time zero
+        start = without_xspice(before, digital_levels) if digital_levels else before
         control = f".control\nop\nprint all > {name}_start.txt\n.endc"
         try:
-            run_deck(folder, name + "_start", (before + control + after).replace("{header}", nominal))
+            run_deck(folder, name + "_start", (start + control + after).replace("{header}", nominal))
         except MeasureError:
             continue
         conditions = []

@@ -13,6 +13,8 @@ from sitar_spice import ROOT, environment, hbt_records, macro_texts, run_with_fa
 PERIOD = 100e-12
 READS = (45e-12, 62e-12)
 CONDUCTING = 10e-6
+# the bridge outputs at time zero, while the bench holds both enables high
+RUN_LEVELS = "VXB en_bias_d 0 {vdig}\nVXC en_clk_d 0 {vdig}\nVXR ready 0 0"
 # Sequencer clock edges fall at 0.5 ns + k x 10 ns: bias_en rises on the
 # third edge after reset (two synchronizer stages), at 20.5 ns, clk_en one edge
 # later and ready two edges after bias_en. Reset is asserted from run at
@@ -39,9 +41,10 @@ VINN inn_s 0 dc {{vcm-0.075}}
 RINP inp_s inp 50
 RINN inn_s inn 50
 
-* 10 GHz clock, running throughout
-VCKP ckp_s 0 pulse({{vcm-0.15}} {{vcm+0.15}} 0 20p 20p 30p 100p)
-VCKN ckn_s 0 pulse({{vcm+0.15}} {{vcm-0.15}} 0 20p 20p 30p 100p)
+* 10 GHz clock, running throughout; it starts in track, so the pins enter
+* hold 10 ps into each period
+VCKP ckp_s 0 pulse({{vcm+0.15}} {{vcm-0.15}} 0 20p 20p 30p 100p)
+VCKN ckn_s 0 pulse({{vcm-0.15}} {{vcm+0.15}} 0 20p 20p 30p 100p)
 RCKP ckp_s ckp 50
 RCKN ckn_s ckn 50
 
@@ -156,17 +159,18 @@ def main():
         saves, writes = hbt_records(devices)
         log, start = run_with_fallback(folder, "wake", WAKE.format(
             common=common, vvp=vvp, saves=saves, writes=writes, stop=STOP,
-            reset=RESET_AT, reset_end=RESET_AT + 50e-12, half=level / 2), header)
+            reset=RESET_AT, reset_end=RESET_AT + 50e-12, half=level / 2), header,
+            digital_levels=RUN_LEVELS)
         _, settled_start = run_with_fallback(folder, "settled", SETTLED.format(common=common), header)
 
         times = measure.read_figures(log, ["t_bias_s", "t_clk_s", "t_ready_s"])
         wake = measure.read_columns(os.path.join(folder, "wake_out.txt"), 2)
         settled = measure.read_columns(os.path.join(folder, "settled_out.txt"), 2)
 
-        # held samples: the pins enter hold 60 ps into each clock period
-        reference = measure.hold_reads(settled[:, 0], settled[:, 1], PERIOD, 2.06e-9, READS, 9)
+        # held samples: the pins enter hold 10 ps into each clock period
+        reference = measure.hold_reads(settled[:, 0], settled[:, 1], PERIOD, 2.01e-9, READS, 9)
         windows = int((RESET_AT - times["t_bias_s"]) / PERIOD) - 1
-        first = (np.floor(times["t_bias_s"] / PERIOD) + 0.6) * PERIOD
+        first = (np.floor(times["t_bias_s"] / PERIOD) + 1.1) * PERIOD
         reads = measure.hold_reads(wake[:, 0], wake[:, 1], PERIOD, first, READS, windows)
         instants = first + PERIOD * np.arange(windows)
         target = reference.mean(axis=0)

@@ -8,13 +8,13 @@ XQIP CIP INP EIP VEE npn13G2 Nx=2                ; 1 mA, about 20 fF at the macr
 XQIN CIN INN EIN VEE npn13G2 Nx=2
 * Without degeneration the pair switches fully at 150 mV and its third-harmonic
 * input current distorts the macro's output follower.
-XREP EIP EI VEE rppd w=2u l=0.38u b=0            ; 67 ohm
-XREN EIN EI VEE rppd w=2u l=0.38u b=0
+XREP EIP TAILI VEE rppd w=2u l=0.38u b=0            ; 67 ohm
+XREN EIN TAILI VEE rppd w=2u l=0.38u b=0
 XQCP QN VCAS CIP VEE npn13G2 Nx=2                ; holds the input devices near 0.9 V Vce
 XQCN QP VCAS CIN VEE npn13G2 Nx=2
 * The series resistor keeps the tail under 1.5 V while the macro output idles
 * near VCC - 0.7 V in power-down.
-XRTC EI CTI VEE rppd w=2u l=1.8u b=0             ; 250 ohm
+XRTC TAILI CTI VEE rppd w=2u l=1.8u b=0             ; 250 ohm
 XQTI CTI VBN ETI VEE npn13G2 Nx=2                ; 1 mA tail
 XRTI ETI VEE VEE rppd w=2u l=0.5u b=0            ; 100 ohm, 0.1 V as the reference
 
@@ -32,6 +32,7 @@ XQTL ES VBN ETL VEE npn13G2 Nx=4                 ; 2 mA tail, overrides the prea
 XRTL ETL VEE VEE rppd w=4u l=0.5u b=0            ; 50 ohm, 0.1 V
 
 * wiring
+XWTI TAILI VEE cparasitic c=5f
 XWIP INP VEE cparasitic c=10f
 XWIN INN VEE cparasitic c=10f
 XWQP QP VEE cparasitic c=5f

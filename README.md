@@ -32,7 +32,7 @@ RESULTS_TABLE
 The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, and Icarus Verilog. `signoff` is the project's sign-off tool: its last line `SIGNOFF PASS` is the only sign-off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
 ```
-python3 -m pip install numpy scipy matplotlib pytest
+python3 -m pip install numpy pytest
 make
 ```
 
