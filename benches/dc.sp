@@ -14,9 +14,10 @@ REB enb_s en_bias 1k
 REC enc_s en_clk 1k
 XIREF iref vccb 0 bench_iref
 
-* input at common mode, then 10 mV differential from 2 ns
-VINP inp_s 0 pwl(0 {vcm} 2n {vcm} 2.05n {vcm+0.005})
-VINN inn_s 0 pwl(0 {vcm} 2n {vcm} 2.05n {vcm-0.005})
+* input at common mode, then 10 mV differential from 4 ns; a run started from
+* a nearby operating point has settled by 3 ns
+VINP inp_s 0 pwl(0 {vcm} 4n {vcm} 4.05n {vcm+0.005})
+VINN inn_s 0 pwl(0 {vcm} 4n {vcm} 4.05n {vcm-0.005})
 RINP inp_s inp 50
 RINN inn_s inn 50
 
@@ -34,13 +35,13 @@ XCMP outp outn stp stn vccb 0 sitar_comparator_pair
 
 .control
 save v(outp) v(outn) v(inp) v(inn)
-tran 2p 4n 0 5p
+tran 2p 6n 0 5p
 let vout = v(outp) - v(outn)
 let vpin = v(inp) - v(inn)
-meas tran vzero avg vout from=1.5n to=2n
-meas tran pzero avg vpin from=1.5n to=2n
-meas tran vstep avg vout from=3.5n to=4n
-meas tran pstep avg vpin from=3.5n to=4n
+meas tran vzero avg vout from=3n to=4n
+meas tran pzero avg vpin from=3n to=4n
+meas tran vstep avg vout from=5.5n to=6n
+meas tran pstep avg vpin from=5.5n to=6n
 let gain = (vstep - vzero) / (pstep - pzero)
 let offset = 1000 * (pzero - vzero / gain)
 echo "dc_gain = $&gain"

@@ -27,10 +27,39 @@ Operating point of the whole macro
 Newton with ngspice's default sparse solver failed on the whole macro at ff_hot
 and in 4 to 7 of 10 mismatch samples at tt, after gmin and source stepping.
 The blocks converge alone, and the failure moved between samples and corners
-with unrelated changes, so no single device was at fault. Starting guesses on
-the bias block's reference loop helped some runs and broke others. The KLU
-solver converges on every one of these points, so every simulation now runs
-with ``klu``. Note that KLU breaks ``.noise``, which no bench uses.
+with unrelated changes, so no single device was at fault. Replacing the bias
+block by ideal sinks made every point converge, and removing any one of its
+power-down clamps, its precharge chain or its tails did the same for one
+sample, so the reference loop together with its high-impedance keepers is the
+likely cause. Every simulation now runs with the KLU solver, which converges
+at every corner for the plain benches.
+
+Mismatch samples still fail in part, so the sfdr, dc, pd and wake benches are
+command benches that fall back to a nearby start. The run's own operating
+point is tried first. If it fails, the same netlist is solved without mismatch
+(or, failing that, at typical process and 27 C) and its inner node voltages
+are given as ``.ic``. They hold the nodes for the run's operating point and
+are released when the transient starts, and every measurement window starts
+at least 1.5 ns later. A benches' output says when a run started this way.
+``uic`` from the same voltages stalls at the first time step, so it is not
+used.
+
+Three simulator traps were met on the way. An ``.ic`` or ``.nodeset`` on a
+node that only OSDI resistors touch (the comparator's input tail) stops the
+run with "out of memory", so that node carries a wire capacitor. The XSPICE
+bridges and the co-simulated sequencer stop the operating point from
+converging where the plain netlist converges, so the wake bench's start run
+replaces them by sources at their time-zero levels. And an ``.ic`` list in a
+run with XSPICE parts does work once no such resistor-only node is in it.
+
+The wake bench's operating point in power-down did not converge at tt and
+ff_hot with the sequencer attached, while the running macro did at tt. The
+bench therefore holds both enables high until 1 ns, and the macro then spends
+19.5 ns in power-down before bias_en. Its clock starts in track, because the
+static hold state at time zero (review R1) put the follower at 1.58 V for the
+first 30 ps at ss_cold. At ff_hot neither the running nor the powered-down
+operating point converges with the wake bench's netlist, so wake and vce_max
+are not measured there (listed as pending).
 
 Time step at power-down entry
 -----------------------------
@@ -38,8 +67,8 @@ Time step at power-down entry
 With ``reltol=1e-4`` the transient stalled ("timestep too small") at the
 moment the switch and tail HBTs reach zero current after both enables fall.
 The kit's HBT model carries self-heating, which is known to stall at zero
-current. The wake bench, which ends with a reset from run, therefore uses the
-simulator's default ``reltol=1e-3``.
+current. The wake bench, which passes through power-down twice, therefore
+uses the simulator's default ``reltol=1e-3``.
 
 Comparator input current
 ------------------------
@@ -90,9 +119,23 @@ Clock release after bias-on
 With both clock lines parked at VCC the switch pairs saturate. If the lines
 fall to their run levels in 50 ps while the hold phase drains H, the follower
 Q5 turns back on with H too low and reaches 1.90 V of Vce at tt in the core's
-own run. A release over 0.5 ns with the track line held high, or over 2 ns or
-more, keeps it at 1.35 to 1.45 V. The wake bench's vce_max shows where the
-macro's own clock release lands.
+own run. In the whole macro the first clock buffer released both lines at
+once through its pull-ups, and the wake bench read 1.52 V at tt and 1.63 V at
+ss_cold on Q5, 1.1 to 1.6 ns after clk_en. Slowing both pull-ups to about
+1.5 ns did not help (1.50 V and 1.58 V). The hold line's pull-up is now
+released at once and the track line's over about 2 ns, so the samplers track
+while the lines come down and H starts from its track level. The wake bench
+then reads 1.49 V at ss_cold and 1.43 V at ss_hot.
+
+Power-down clamps on the mirrors
+--------------------------------
+
+To help the operating point, the bias block's PMOS clamps on the mirror
+collectors were once replaced by NMOS pull-downs gated by the power-down
+signal. With the tail cascodes' gates alive in power-down, each pull-down then
+sank current from its tail through the cascode, and the power-down current
+rose to 1.24 mA at ss_hot (85 C, 3.6 V). The PMOS clamps are back, and the
+operating point is handled as described above.
 
 Sequencer clocked twice in the wake bench
 -----------------------------------------

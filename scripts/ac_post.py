@@ -1,4 +1,4 @@
-"""Figures of the ac bench: track bandwidth from the source, hold feedthrough at 5 GHz."""
+"""Figures of the ac bench: track bandwidth from a step at the source, hold feedthrough at 5 GHz."""
 
 import os
 import sys
@@ -8,6 +8,11 @@ import numpy as np
 import sitar_measure as measure
 
 TONE = 5e9
+# The source steps at 3 ns, late enough for a run started from a nearby
+# operating point to settle; a line fitted before the step removes any drift.
+STEP_START = 2.95e-9
+STEP_STOP = 4.55e-9
+BASELINE = (2.0e-9, 2.95e-9)
 # The clock stops in hold at the pins at 1.96 ns; the first 100 ps after it
 # are left out so that the fit sees only the held output.
 HOLD_START = 2.06e-9
@@ -15,8 +20,10 @@ HOLD_STOP = 2.98e-9
 
 
 def figures(folder):
-    response = measure.read_columns(os.path.join(folder, "ac_out.txt"), 2)
-    frequency, gain = response[:, 0], response[:, 1]
+    step = measure.read_columns(os.path.join(folder, "step_out.txt"), 4)
+    frequency, gain = measure.step_response(step[:, 0], step[:, 1], step[:, 3],
+                                            STEP_START, STEP_STOP, points=800,
+                                            baseline=BASELINE)
     bandwidth = measure.bandwidth_hz(frequency, gain)
     track_gain = float(np.interp(TONE, frequency, gain))
 

@@ -11,27 +11,33 @@ from sitar_spice import environment, run_with_fallback
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("deck")
+    parser.add_argument("decks", nargs="+")
     parser.add_argument("--post", help="measurement script run on the results")
     options = parser.parse_args()
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         header, cells = environment()
-        with open(options.deck) as handle:
-            title, body = handle.read().split("\n", 1)
-        text = f"{title}\n.include {{header}}\n.include {cells}\n{body}"
-        log, start = run_with_fallback(folder, "run", text, header)
+        runs = []
+        for deck in options.decks:
+            with open(deck) as handle:
+                title, body = handle.read().split("\n", 1)
+            text = f"{title}\n.include {{header}}\n.include {cells}\n{body}"
+            name = os.path.splitext(os.path.basename(deck))[0]
+            runs.append((name,) + run_with_fallback(folder, name, text, header))
     except (measure.MeasureError, OSError, ValueError) as error:
         print(f"run_bench: {error}", file=sys.stderr)
         return 1
 
-    if start != "own":
-        print(f"note: started from the {start}")
-    print(f"op_fallback = {0 if start == 'own' else 1}")
-    with open(log) as handle:
-        for line in handle:
-            if measure.FIGURE.match(line):
-                print(line.strip())
+    fallbacks = 0
+    for name, log, start in runs:
+        if start != "own":
+            fallbacks += 1
+            print(f"note: {name} started from the {start}")
+        with open(log) as handle:
+            for line in handle:
+                if measure.FIGURE.match(line):
+                    print(line.strip())
+    print(f"op_fallback = {fallbacks}")
     if options.post:
         done = subprocess.run([sys.executable, options.post], capture_output=True, text=True)
         sys.stdout.write(done.stdout)

@@ -17,7 +17,7 @@ def figures(folder):
     table = measure.read_columns(os.path.join(folder, "sfdr_out.txt"), 4)
     time, vout, vin = table[:, 0], table[:, 1], table[:, 3]
     reads = measure.hold_reads(time, vout, PERIOD, FIRST_HOLD, READS, WINDOWS)
-    supplies = measure.read_figures(os.path.join(folder, "run.log"),
+    supplies = measure.read_figures(os.path.join(folder, "sfdr.log"),
                                     ["supply_vcc_w", "supply_vddl_w", "supply_iref_w"])
     power = sum(measure.magnitude(value) for value in supplies.values())
 

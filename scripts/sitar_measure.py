@@ -140,6 +140,41 @@ def bandwidth_hz(frequency, magnitude):
     return 10 ** (x0 + (-3.0103 - y0) * (x1 - x0) / (y1 - y0))
 
 
+def step_response(time, response, stimulus, start, stop, points=400, baseline=None):
+    """Frequency response |Y/X| from a small step, on `points` bins up to their Nyquist.
+
+    Both records are resampled on a uniform grid over [start, stop] and
+    differentiated, which turns the steps into impulses. A straight line
+    fitted to the response over `baseline` (before the step) is removed first,
+    so a slow drift of the operating point does not pass for response. The
+    first entry is the settled gain, at zero frequency.
+    """
+    time = np.asarray(time, dtype=float)
+    response = np.asarray(response, dtype=float)
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError("step window outside the record")
+    if baseline is not None:
+        before = (time >= baseline[0]) & (time <= baseline[1])
+        if np.count_nonzero(before) < 4:
+            raise MeasureError("baseline window too short")
+        slope, offset = np.polyfit(time[before], response[before], 1)
+        response = response - (slope * time + offset)
+    grid = np.linspace(start, stop, 2 * points + 1)
+    y = np.interp(grid, time, response)
+    x = np.interp(grid, time, np.asarray(stimulus, dtype=float))
+    step = x[-1] - x[0]
+    if abs(step) < 1e-9:
+        raise MeasureError("no step in the stimulus")
+    dy = np.fft.rfft(np.diff(y))
+    dx = np.fft.rfft(np.diff(x))
+    if np.any(np.abs(dx[1:]) < 1e-6 * abs(step)):
+        raise MeasureError("stimulus step too slow for the window")
+    frequency = np.fft.rfftfreq(2 * points, grid[1] - grid[0])
+    magnitude = np.abs(dy / dx)
+    magnitude[0] = abs((y[-1] - y[0]) / step)
+    return frequency, magnitude
+
+
 def tone_in_hold(time, value, frequency, start, stop):
     """Amplitude of a tone in a held record, fitted together with a droop line."""
     time = np.asarray(time, dtype=float)

@@ -34,18 +34,24 @@ def run_deck(folder, name, text):
     return log
 
 
-def nominal_header(text, typical):
-    """The run's header without mismatch, and with typical process and 27 C if asked."""
+def nominal_header(text, typical, supplies=False):
+    """The run's header without mismatch; with typical process and 27 C, and
+    the typical supplies, if asked."""
     lines = []
     for line in text.splitlines():
-        if line.lower().startswith(".lib"):
+        lower = line.lower()
+        if lower.startswith(".lib"):
             line = line.replace("_mismatch", "")
             if typical:
                 for library, section in CORNER_SECTIONS:
                     if library in line:
                         line = f"{line.split()[0]} {line.split()[1]} {section}"
-        elif typical and line.lower().startswith(".temp"):
+        elif typical and lower.startswith(".temp"):
             line = ".temp 27"
+        elif supplies and lower.startswith(".param vdd="):
+            line = ".param vdd=3.3"
+        elif supplies and lower.startswith(".param vdig="):
+            line = ".param vdig=1.2"
         lines.append(line)
     return "\n".join(lines) + "\n"
 
@@ -68,8 +74,8 @@ def without_xspice(netlist, replacements):
 def run_with_fallback(folder, name, text, header, digital_levels=""):
     """Run a transient deck; if its operating point fails, start it from a nearby one.
 
-    The nearby operating point is solved first without mismatch and then, if
-    that fails too, at typical process and 27 C. Its node voltages become .ic
+    The nearby operating point is solved first without mismatch, then at
+    typical process and 27 C, then at the typical corner. Its node voltages become .ic
     lines, which hold the nodes for the run's own operating point and release
     them when the transient starts. Starting with uic instead stalls at the
     first time step. Returns the log path and the source of the start.
@@ -83,10 +89,12 @@ def run_with_fallback(folder, name, text, header, digital_levels=""):
     with open(header) as handle:
         header_text = handle.read()
     before, _control, after = split_control(text)
-    for typical, label in ((False, "without mismatch"), (True, "typical, 27 C")):
+    starts = ((False, False, "without mismatch"), (True, False, "typical, 27 C"),
+              (True, True, "typical corner, 3.3 V"))
+    for typical, supplies, label in starts:
         nominal = os.path.join(folder, f"{name}_start.spice")
         with open(nominal, "w") as handle:
-            handle.write(nominal_header(header_text, typical))
+            handle.write(nominal_header(header_text, typical, supplies))
         # XSPICE parts stop the operating point from converging, so the start
         # run replaces them by sources at their levels at time zero
         start = without_xspice(before, digital_levels) if digital_levels else before
@@ -109,7 +117,7 @@ def run_with_fallback(folder, name, text, header, digital_levels=""):
             handle.write("\n".join(conditions) + "\n")
         deck = text.replace("{header}", header + f"\n.include {name}_ic.spice")
         return run_deck(folder, name, deck), f"operating point {label}"
-    raise MeasureError(f"{name}: no operating point, nor a start point without mismatch or at typical")
+    raise MeasureError(f"{name}: no operating point, nor any start point")
 
 
 def environment():

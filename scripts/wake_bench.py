@@ -21,6 +21,10 @@ RUN_LEVELS = "VXB en_bias_d 0 {vdig}\nVXC en_clk_d 0 {vdig}\nVXR ready 0 0"
 # 44 ns, which drops both enables at once.
 STOP = 47e-9
 RESET_AT = 44e-9
+# Vce is judged from 10 ns on. Before that the run settles from the operating
+# point it starts from and through the power-down that the bench's enables set
+# off at 1 ns; the reset from run at 44 ns covers the power-down entry.
+VCE_FROM = 10e-9
 
 COMMON = """\
 .include {header}
@@ -185,6 +189,7 @@ def main():
         worst = {}
         for index, (device, *_nodes) in enumerate(devices):
             record = measure.read_columns(os.path.join(folder, f"hbt{index}.txt"), 4)
+            record = record[record[:, 0] >= VCE_FROM]
             value = measure.worst_vce(record[:, 1], record[:, 3], CONDUCTING)
             group = "macro" if index < len(macro) else "comparator"
             if value is not None and (group not in worst or value > worst[group][0]):

@@ -92,6 +92,36 @@ def test_bandwidth_of_a_known_pole():
     assert measure.bandwidth_hz(frequency, gain) == pytest.approx(12e9, rel=0.01)
 
 
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_step_response_of_a_known_pole(sign):
+    pole = 12e9
+    tau = 1 / (2 * np.pi * pole)
+    time = np.linspace(0, 3e-9, 30001)
+    stimulus = sign * 0.01 * np.clip((time - 1e-9) / 1e-12, 0, 1)
+    response = 0.8 * sign * 0.01 * np.where(time > 1e-9, 1 - np.exp(-(time - 1e-9) / tau), 0)
+    frequency, gain = measure.step_response(time, response, stimulus, 0.9e-9, 2.9e-9)
+    assert gain[0] == pytest.approx(0.8, rel=1e-3)
+    assert measure.bandwidth_hz(frequency, gain) == pytest.approx(pole, rel=0.03)
+
+
+def test_step_response_removes_a_drift():
+    pole = 12e9
+    tau = 1 / (2 * np.pi * pole)
+    time = np.linspace(0, 3e-9, 30001)
+    stimulus = 0.01 * np.clip((time - 1e-9) / 1e-12, 0, 1)
+    response = 0.008 * np.where(time > 1e-9, 1 - np.exp(-(time - 1e-9) / tau), 0) + 2e6 * time
+    frequency, gain = measure.step_response(time, response, stimulus, 0.9e-9, 2.9e-9,
+                                            baseline=(0.5e-9, 0.95e-9))
+    assert gain[0] == pytest.approx(0.8, rel=1e-3)
+    assert measure.bandwidth_hz(frequency, gain) == pytest.approx(pole, rel=0.03)
+
+
+def test_step_response_without_a_step_fails():
+    time = np.linspace(0, 3e-9, 3001)
+    with pytest.raises(measure.MeasureError):
+        measure.step_response(time, time, np.zeros_like(time), 0.9e-9, 2.9e-9)
+
+
 def test_bandwidth_never_reached_fails():
     frequency = np.logspace(8, 9, 11)
     with pytest.raises(measure.MeasureError):
@@ -212,3 +242,5 @@ def test_nominal_header_drops_mismatch_and_can_go_typical():
     typical = sitar_spice.nominal_header(text, typical=True)
     assert "cornerHBT.lib hbt_typ" in typical and "cornerMOSlv.lib mos_tt" in typical
     assert ".temp 27" in typical and ".param vdd=3.0" in typical
+    corner = sitar_spice.nominal_header(text, typical=True, supplies=True)
+    assert ".param vdd=3.3" in corner and ".param vdig=1.2" in corner

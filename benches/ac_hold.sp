@@ -1,4 +1,4 @@
-SITAR ac bench: track bandwidth by AC, hold feedthrough by transient
+SITAR hold feedthrough: 5 GHz tone, clock stopped in hold for the last nanosecond
 .include ip/sitar.sp
 .include benches/lib/comparator.sp
 .include benches/lib/fixture.sp
@@ -20,16 +20,15 @@ REC enc_s en_clk 1k
 
 XIREF iref vccb 0 bench_iref
 
-* input from 50 ohm: unit AC per side, 5 GHz tone of 300 mVppd at the pins in the transient
-VINP inp_s 0 dc {vcm} ac 1 sin({vcm} {ain} {fft} 0 0 0)
-VINN inn_s 0 dc {vcm} ac 1 180 sin({vcm} {-ain} {fft} 0 0 0)
+* 5 GHz tone from 50 ohm, 300 mVppd at the pins
+VINP inp_s 0 sin({vcm} {ain} {fft} 0 0 0)
+VINN inn_s 0 sin({vcm} {-ain} {fft} 0 0 0)
 RINP inp_s inp 50
 RINN inn_s inn 50
 
-* Clock held in track for the AC run; in the transient it runs 20 cycles and
-* then stops low, in hold, for the last nanosecond.
-VCKP ckp_s 0 dc {vcm+0.15} pulse({vcm-0.15} {vcm+0.15} 0 20p 20p 30p 100p 20)
-VCKN ckn_s 0 dc {vcm-0.15} pulse({vcm+0.15} {vcm-0.15} 0 20p 20p 30p 100p 20)
+* the clock runs 20 cycles and then stops low, in hold
+VCKP ckp_s 0 pulse({vcm-0.15} {vcm+0.15} 0 20p 20p 30p 100p 20)
+VCKN ckn_s 0 pulse({vcm+0.15} {vcm-0.15} 0 20p 20p 30p 100p 20)
 RCKP ckp_s ckp 50
 RCKN ckn_s ckn 50
 
@@ -42,9 +41,6 @@ XCMP outp outn stp stn vccb 0 sitar_comparator_pair
 
 .control
 save v(outp) v(outn) v(inp_s) v(inn_s)
-ac dec 40 100meg 100g
-let gain = mag(v(outp) - v(outn)) / mag(v(inp_s) - v(inn_s))
-wrdata ac_out.txt gain
 tran 0.5p 3n 0 1p
 let vout = v(outp) - v(outn)
 let vsrc = v(inp_s) - v(inn_s)

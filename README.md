@@ -13,7 +13,11 @@ SITAR is a 10 GS/s differential track-and-hold hard macro in IHP SG13G2. It sits
 
 ## Results
 
+The table below is signoff's own summary (spec/table.md) of the last full `signoff run signoff/sitar.toml`, copied unchanged. Every figure comes from the schematic, with junction areas and estimated wire loads; the core is not drawn yet, so the rows that name an extracted core are held to the schematic for now. Figures at a corner are the worst over the corners tt, ss_cold, ss_hot and ff_hot, and the mismatch rows cover 10 fixed-seed samples at tt.
+
 RESULTS_TABLE
+
+The rows of the real-number model, the sequencer's own bench and its flow are not built yet and stand in signoff/pending, with every row that is not met.
 
 ## Layout of the repository
 
