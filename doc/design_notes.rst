@@ -148,3 +148,28 @@ synchronizer passed the request in one cycle. The bridges now have one
 threshold at VDDL/2. A reset that starts asserted gave no falling edge to the
 asynchronous reset either, so the bench starts rst_n high and pulls it low at
 0.1 ns.
+
+Track bandwidth from a step
+---------------------------
+
+The ac bench first took the bandwidth from an AC analysis with the clock held
+in track. An AC analysis needs the DC operating point, which failed at three
+of the four corners once the clock buffer's release network was added. The
+bench now applies a 10 mV differential step from the 50 ohm source at 3 ns,
+with the clock held in track, and divides the spectra of the differentiated
+output and source. A line fitted over the nanosecond before the step removes
+any drift left from a nearby start. At tt the step gives 32.96 GHz where the
+AC analysis gave 33.22 GHz, and 35.14 against 35.23 GHz at ff_hot.
+
+Output follower at power-down entry (open)
+------------------------------------------
+
+The wake bench ends with a reset from run, which drops both enables at once.
+About 2.7 ns later, when the tails shut off, the output buffer's followers Q8
+carry 3.9 mA (twice their run current) at 1.51 V of Vce at tt, against the
+1.5 V limit; ff_hot reads 1.49 V, ss_cold and ss_hot less. One attempt was
+recorded: an RC delay of about 2 ns on the gates of the H pull-ups, so that H
+is lifted only after the tails are off. It left the figure unchanged to four
+digits, so the lift of H is not the cause, and the change was not kept. The
+likely cause is the order in which the output pair's tails and the replica
+tail that biases its cascode line decay; that is the next thing to try.

@@ -24,7 +24,7 @@ unless the row says it is a make target.
      - Feedthrough is taken from a transient that tracks, then holds for 1 ns
        under a 5 GHz tone. The held tone is fitted with a droop line and
        divided by the 5 GHz track gain.
-     - ac bench (transient part)
+     - ac bench (its hold transient)
    * - R2
      - An npn helper puts the bias reference at two Vbe, 1.57 to 1.72 V, and
        the helper itself at 2.1 to 2.9 V Vce.
@@ -57,13 +57,15 @@ unless the row says it is a make target.
        and about 1.55 V while switching.
      - breaks Vce rule
      - An npn cascode on Q3 with its base near VCC - 0.4 V.
-     - wake bench (vce_max); ``make overrange`` (twice full scale, clocked)
+     - wake bench (vce_max); ``make overrange`` (twice full scale, clocked),
+       recorded in doc/runs/overrange.txt
    * - R6
      - The replica Q7 runs at 1.6 to 2.15 V, and the comparator's input devices
        at 1.8 to 1.9 V.
      - breaks Vce rule
      - An npn cascode on Q7; the comparator pair has a cascoded input pair.
-     - wake bench (vce_max); the comparator's own print in its scratch run
+     - wake bench (vce_max for the macro, cmp_vce_max_v for the comparator
+       pair, which is printed but has no row)
    * - R7
      - With g_m R_ED/2 of 4 to 6, the input pair's HD3 is -43 to -57 dBc and
        SFDR 37 to 41 dB at ff_hot.
@@ -92,7 +94,7 @@ unless the row says it is a make target.
        -40 C, a legal point that no locked corner covers.
      - blocks wake, uncovered by the corners
      - Ratio-free, current-limited level shifters sized at that point.
-     - ``make level-shift`` (recorded in doc/runs)
+     - ``make level-shift``, recorded in doc/runs/level_shift.txt
    * - R11
      - A ready count of 1 raises READY together with the clock release.
      - breaks wake into settled tracking

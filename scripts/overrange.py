@@ -79,6 +79,8 @@ def main():
             worst = (0.0, "")
             for index, (device, *_nodes) in enumerate(devices):
                 record = measure.read_columns(os.path.join(folder, f"hbt{index}.txt"), 4)
+                # the first 1.5 ns settle from the start point
+                record = record[record[:, 0] >= 1.5e-9]
                 value = measure.worst_vce(record[:, 1], record[:, 3], 10e-6)
                 if value is not None and value > worst[0]:
                     worst = (value, device)
