@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading it against the
-specification and working each case by hand with the kit's model cards. The
-table keeps each finding that held, what was changed, and which bench or run
-now covers it. A bench named here runs in ``signoff run signoff/sitar.toml``
+The plan was reviewed before any circuit was drawn: it was read against the
+specification, and each case was worked through with the kit's model cards.
+The table keeps each finding that held, what was changed, and which bench or
+run now covers it. A bench named here runs in ``signoff run signoff/sitar.toml``
 unless the row says it is a make target.
 
 .. list-table::
@@ -119,7 +119,9 @@ unless the row says it is a make target.
 Second review
 -------------
 
-Two more cases were raised against the plan after the first cut was planned.
+Two more cases were raised against the plan, by reading it and the
+specification, after the first cut was planned. Nothing was simulated for them
+before the first cut.
 
 .. list-table::
    :header-rows: 1
