@@ -8,7 +8,7 @@ import sys
 import sitar_measure as measure
 import sitar_netlist as netlist
 from corner_run import SPICEINIT, header
-from sitar_spice import ROOT, hbt_records, run_with_fallback
+from sitar_spice import ROOT, bench_includes, clock_sources, hbt_records, run_with_fallback
 
 CORNERS = {
     "tt": ("tt", "typ", 27, 3.3, 1.2),
@@ -18,11 +18,7 @@ CORNERS = {
 
 DECK = """\
 SITAR overrange: 600 mVppd at 4.53 GHz, clocked
-.include {{header}}
-.include {root}/ip/sitar.sp
-.include {root}/benches/lib/comparator.sp
-.include {root}/benches/lib/fixture.sp
-.param vcm={{vdd-0.3}}
+{includes}
 .param fin={{29/64*10e9}}
 VCC vcc 0 {{vdd}}
 VDDL vddl 0 {{vdig}}
@@ -34,10 +30,7 @@ VINP inp_s 0 dc {{vcm}} sin({{vcm}} 0.3 {{fin}} 0 0 0)
 VINN inn_s 0 dc {{vcm}} sin({{vcm}} -0.3 {{fin}} 0 0 0)
 RINP inp_s inp 50
 RINN inn_s inn 50
-VCKP ckp_s 0 pulse({{vcm-0.15}} {{vcm+0.15}} 0 20p 20p 30p 100p)
-VCKN ckn_s 0 pulse({{vcm+0.15}} {{vcm-0.15}} 0 20p 20p 30p 100p)
-RCKP ckp_s ckp 50
-RCKN ckn_s ckn 50
+{clock}
 XDUT inp inn ckp ckn outp outn iref en_bias en_clk vcc vddl 0 sitar
 VSTP stp 0 pulse({{vdd-1.35}} {{vdd-1.05}} 75p 15p 15p 20p 100p)
 VSTN stn 0 pulse({{vdd-1.05}} {{vdd-1.35}} 75p 15p 15p 20p 100p)
@@ -74,7 +67,8 @@ def main():
                 handle.write(header(pdk, process, corner, temp, vdd, vdig)
                              + ".option method=gear reltol=1e-4 klu\n")
             _, start = run_with_fallback(folder, "overrange",
-                                         DECK.format(root=ROOT, saves=saves, writes=writes),
+                                         DECK.format(includes=bench_includes(), clock=clock_sources(),
+                                                     saves=saves, writes=writes),
                                          corner_header)
             worst = (0.0, "")
             for index, (device, *_nodes) in enumerate(devices):

@@ -5,20 +5,15 @@ import sys
 
 import sitar_measure as measure
 import sitar_netlist as netlist
-from sitar_spice import ROOT, environment, macro_texts, run_with_fallback
+from sitar_spice import bench_includes, clock_sources, environment, macro_texts, run_with_fallback
 
 PROBE = 1e-6
 LIMIT_OHM = 100e3
 
 DECK = """\
 SITAR power-down {title}
-.include {header}
-.include {cells}
-.include {root}/ip/sitar.sp
-.include {root}/benches/lib/comparator.sp
-.include {root}/benches/lib/fixture.sp
 * power-down from its operating point, taken over a transient
-.param vcm={{vdd-0.3}}
+{includes}
 
 * the bench's own mirror and comparators have a supply of their own
 VCC vcc 0 {{vdd}}
@@ -36,10 +31,7 @@ VINP inp_s 0 {{vcm}}
 VINN inn_s 0 {{vcm}}
 RINP inp_s inp 50
 RINN inn_s inn 50
-VCKP ckp_s 0 pulse({{vcm-0.15}} {{vcm+0.15}} 0 20p 20p 30p 100p)
-VCKN ckn_s 0 pulse({{vcm+0.15}} {{vcm-0.15}} 0 20p 20p 30p 100p)
-RCKP ckp_s ckp 50
-RCKN ckn_s ckn 50
+{clock}
 
 XDUT inp inn ckp ckn outp outn iref en_bias en_clk vcc vddl 0 sitar
 VSTP stp 0 {{vdd-1.35}}
@@ -77,7 +69,8 @@ def main():
         bases = sorted({base for _device, _collector, base, _emitter in devices} - {"0"})
         saves, prints = base_lines(bases)
         names = [f"base{index}_v" for index in range(len(bases))]
-        common = dict(header="{header}", cells=cells, root=ROOT, saves=saves, bases=prints)
+        common = dict(includes=bench_includes(cells), clock=clock_sources(), saves=saves,
+                      bases=prints)
 
         plain_log, start = run_with_fallback(folder, "pd", DECK.format(title="currents", probes="",
                                                                         **common), header)

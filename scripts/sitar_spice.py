@@ -120,6 +120,28 @@ def run_with_fallback(folder, name, text, header, digital_levels=""):
     raise MeasureError(f"{name}: no operating point, nor any start point")
 
 
+def bench_includes(cells=None):
+    """Include lines shared by the command benches; {header} stays a placeholder."""
+    lines = [".include {header}"]
+    if cells:
+        lines.append(f".include {cells}")
+    lines += [f".include {ROOT}/ip/sitar.sp",
+              f".include {ROOT}/benches/lib/comparator.sp",
+              f".include {ROOT}/benches/lib/fixture.sp",
+              ".param vcm={vdd-0.3}"]
+    return "\n".join(lines)
+
+
+def clock_sources(track_first=False):
+    """10 GHz clock from 50 ohm with 20 ps edges; it starts in hold unless asked."""
+    low, high = "{vcm-0.15}", "{vcm+0.15}"
+    first, second = (high, low) if track_first else (low, high)
+    return "\n".join([f"VCKP ckp_s 0 pulse({first} {second} 0 20p 20p 30p 100p)",
+                      f"VCKN ckn_s 0 pulse({second} {first} 0 20p 20p 30p 100p)",
+                      "RCKP ckp_s ckp 50",
+                      "RCKN ckn_s ckn 50"])
+
+
 def environment():
     """Header and cell netlist that signoff hands a command bench."""
     try:

@@ -8,7 +8,8 @@ import numpy as np
 
 import sitar_measure as measure
 import sitar_netlist as netlist
-from sitar_spice import ROOT, environment, hbt_records, macro_texts, run_with_fallback
+from sitar_spice import (ROOT, bench_includes, clock_sources, environment, hbt_records,
+                         macro_texts, run_with_fallback)
 
 PERIOD = 100e-12
 READS = (45e-12, 62e-12)
@@ -27,12 +28,7 @@ RESET_AT = 44e-9
 VCE_FROM = 10e-9
 
 COMMON = """\
-.include {header}
-.include {cells}
-.include {root}/ip/sitar.sp
-.include {root}/benches/lib/comparator.sp
-.include {root}/benches/lib/fixture.sp
-.param vcm={{vdd-0.3}}
+{includes}
 
 * With reltol=1e-4 the time step collapses where the switch and tail HBTs
 * reach zero current at power-down entry (self-heating), so these runs use the
@@ -47,10 +43,7 @@ RINN inn_s inn 50
 
 * 10 GHz clock, running throughout; it starts in track, so the pins enter
 * hold 10 ps into each period
-VCKP ckp_s 0 pulse({{vcm+0.15}} {{vcm-0.15}} 0 20p 20p 30p 100p)
-VCKN ckn_s 0 pulse({{vcm-0.15}} {{vcm+0.15}} 0 20p 20p 30p 100p)
-RCKP ckp_s ckp 50
-RCKN ckn_s ckn 50
+{clock}
 
 XDUT inp inn ckp ckn outp outn iref en_bias en_clk vcc vddl 0 sitar
 XIREF iref vccb 0 bench_iref
@@ -159,7 +152,7 @@ def main():
                                             netlist.COMPARATOR_PINS)
         devices = macro + comparator
         vvp = build_sequencer(folder)
-        common = COMMON.format(header="{header}", cells=cells, root=ROOT)
+        common = COMMON.format(includes=bench_includes(cells), clock=clock_sources(track_first=True))
         saves, writes = hbt_records(devices)
         log, start = run_with_fallback(folder, "wake", WAKE.format(
             common=common, vvp=vvp, saves=saves, writes=writes, stop=STOP,
