@@ -43,7 +43,7 @@ The table below is signoff's own summary (spec/table.md) of the last full `signo
 
 The rows of the real-number model, the sequencer's own bench and its flow are not built yet and stand in signoff/pending, with every row that is not met.
 
-The whole macro's DC operating point does not converge at every corner and mismatch sample. In that run, 20 of the 50 simulations (the step runs at ss_cold, ss_hot and ff_hot, 7 of 10 dc and 5 of 10 sfdr mismatch samples, sfdr, pd and wake at ff_hot, and wake at ss_cold) were started from a nearby operating point, as the design notes describe, and their output says so.
+The whole macro's DC operating point does not converge at every corner and mismatch sample. In that run, 20 of the 44 simulations (the step runs at ss_cold, ss_hot and ff_hot, 7 of 10 dc and 5 of 10 sfdr mismatch samples, sfdr, pd and wake at ff_hot, and wake at ss_cold) were started from a nearby operating point, as the design notes describe, and their output says so.
 
 ## Layout of the repository
 
