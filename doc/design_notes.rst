@@ -2,7 +2,12 @@ Design notes
 ============
 
 Each note is a failure met while the first transistor cut was built, with its
-cause and the fix. Figures come from schematic runs at the corner named.
+cause and the fix. Every figure comes from a schematic run at the corner
+named. Figures of the whole macro come from its benches, run with
+``signoff sim`` or in the full ``signoff run``; the last full run's figures are
+in the README. Figures of a single block (input stage, output buffer, bias
+block, comparator) come from that block's own first-cut runs with ideal tails
+and clocks, which are not kept in the repository and are not repeated by CI.
 
 Tail cascodes on the degenerated emitters
 -----------------------------------------
@@ -17,8 +22,8 @@ meant to cancel. The output pair had the same fault with its 270 um cascodes.
 The input pair's cascodes are now 80 um (39 fF each) and C_ED was reduced from
 36 fF to 17 fF so that the total stays at the value the core was tuned with.
 The output pair's cascodes are 130 um (55 fF), which alone place its zero near
-35 GHz, so its bridging capacitor was removed. The response is then flat within
-0.35 dB at tt and 0.42 dB at ff_hot. The input pair's mirrors keep 0.25 V of
+35 GHz, so its bridging capacitor was removed. AC runs of the whole macro then
+showed it flat within 0.35 dB at tt and 0.42 dB at ff_hot. The input pair's mirrors keep 0.25 V of
 Vce at ss_cold with the narrower cascodes.
 
 Operating point of the whole macro
@@ -40,7 +45,7 @@ point is tried first. If it fails, the same netlist is solved without mismatch
 (or, failing that, at typical process and 27 C) and its inner node voltages
 are given as ``.ic``. They hold the nodes for the run's operating point and
 are released when the transient starts, and every measurement window starts
-at least 1.5 ns later. A benches' output says when a run started this way.
+at least 1.5 ns later. A bench's output says when a run started this way.
 ``uic`` from the same voltages stalls at the first time step, so it is not
 used.
 
@@ -124,8 +129,9 @@ once through its pull-ups, and the wake bench read 1.52 V at tt and 1.63 V at
 ss_cold on Q5, 1.1 to 1.6 ns after clk_en. Slowing both pull-ups to about
 1.5 ns did not help (1.50 V and 1.58 V). The hold line's pull-up is now
 released at once and the track line's over about 2 ns, so the samplers track
-while the lines come down and H starts from its track level. The wake bench
-then reads 1.49 V at ss_cold and 1.43 V at ss_hot.
+while the lines come down and H starts from its track level. In the last full
+run the wake bench reads 1.47 V at ss_cold and 1.33 V at ss_hot, and Q5 is no
+longer the highest device at any corner.
 
 Power-down clamps on the mirrors
 --------------------------------
@@ -158,8 +164,9 @@ of the four corners once the clock buffer's release network was added. The
 bench now applies a 10 mV differential step from the 50 ohm source at 3 ns,
 with the clock held in track, and divides the spectra of the differentiated
 output and source. A line fitted over the nanosecond before the step removes
-any drift left from a nearby start. At tt the step gives 32.96 GHz where the
-AC analysis gave 33.22 GHz, and 35.14 against 35.23 GHz at ff_hot.
+any drift left from a nearby start. In ``signoff sim`` runs of the ac bench
+before and after the change, the step gave 32.96 GHz where the AC analysis
+gave 33.22 GHz at tt, and 35.14 against 35.23 GHz at ff_hot.
 
 Output follower at power-down entry (open)
 ------------------------------------------
@@ -167,7 +174,8 @@ Output follower at power-down entry (open)
 The wake bench ends with a reset from run, which drops both enables at once.
 About 2.7 ns later, when the tails shut off, the output buffer's followers Q8
 carry 3.9 mA (twice their run current) at 1.51 V of Vce at tt, against the
-1.5 V limit; ff_hot reads 1.49 V, ss_cold and ss_hot less. One attempt was
+1.5 V limit; in the last full run ff_hot reads 1.49 V, ss_cold 1.47 V and
+ss_hot 1.33 V. One attempt was
 recorded: an RC delay of about 2 ns on the gates of the H pull-ups, so that H
 is lifted only after the tails are off. It left the figure unchanged to four
 digits, so the lift of H is not the cause, and the change was not kept. The
