@@ -21,8 +21,10 @@ Vtc1 tc1 0 1.8
 Vtc2 tc2 0 1.8
 Vtet tet 0 1.8
 Vteh teh 0 1.8
+Vhp hp 0 2.4
+Vhn hn 0 2.4
 
-Xbias iref vddl vddl puh puc tpp tpn tsp tsn top ton tor tc1 tc2 tet teh vcc vddl 0 sitar_bias
+Xbias iref vddl vddl puc hp hn casb tpp tpn tsp tsn top ton tor tc1 tc2 tet teh vcc vddl 0 sitar_bias
 
 * loop break at the helper gate
 * The cell's gate resistor sits in parallel with Vinj. It only circulates

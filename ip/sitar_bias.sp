@@ -1,5 +1,5 @@
 * sitar_bias: bias reference, tail sinks, power-down and enable level shifters
-.subckt sitar_bias IREF EN_BIAS EN_CLK PUH_B PUC_B TPP TPN TSP TSN TOP TON TOR TC1 TC2 TET TEH VCC VDDL VEE
+.subckt sitar_bias IREF EN_BIAS EN_CLK PUC_B HP HN CASB TPP TPN TSP TSN TOP TON TOR TC1 TC2 TET TEH VCC VDDL VEE
 
 * clock enable inverter
 XMckn_p ECKN EN_CLK VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic minimum
@@ -52,6 +52,17 @@ XMonc_p ONC PDC VCC VCC sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u
 XMonc_n ONC PDC VEE VEE sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the clock follower switch
 XMpuc_p PUC_B PDC VCC VCC sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ pull-up gates in the clock buffer
 XMpuc_n PUC_B PDC VEE VEE sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ pull-up gates in the clock buffer
+
+* hold node parking, leakage only while bias is on
+XMUP HP PUH_B VCC VCC sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMUN HN PUH_B VCC VCC sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* hold switch cascode line
+* The divider is opened in power-down, so CASB rests at VCC through the top resistor.
+XRCT VCC CASB VEE rppd w=0.5u l=7.5u b=0               $ 4 kohm, CASB at VCC - 0.4 V
+XRCB CASB CASD VEE rppd w=0.5u l=55u b=0               $ 28 kohm, 100 uA divider
+XMCB CASD PUH_B VEE VEE sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ small against 28 kohm
+XCCB CASB VCC cap_cmim w=18.2u l=18.2u                 $ 0.5 pF, absorbs cascode base charge
 
 * reference input gate
 XMiref IREF PDB GREF VCC sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ keeps the IREF pin drop small at 3.0 V

@@ -1,5 +1,5 @@
 * sitar_core: degenerated input pair and two switched-emitter-follower samplers
-.subckt sitar_core INP INN CKT CKH PUH_B HP HN TPP TPN TSP TSN VCC VEE
+.subckt sitar_core INP INN CKT CKH CASB HP HN TPP TPN TSP TSN VCC VEE
 
 * input pair
 XQ1P XN INP TPP VEE npn13G2 Nx=4                       $ 1 mA per emitter, near peak fT
@@ -19,7 +19,6 @@ XQ3P YP CKH E3P VEE npn13G2 Nx=4                       $ hold switch, 4 mA
 XRE3P E3P TSP VEE rppd w=14u l=0.54u b=0               $ 15 ohm
 XQCP BP CASB YP VEE npn13G2 Nx=4                       $ holds Q3 near Vbe - 0.3 V
 XQDP VCC HP BN VEE npn13G2 Nx=4                        $ C_FF, reverse-biased copy of Q5 junction
-XMUP HP PUH_B VCC VCC sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ parks H at VCC, leakage only
 
 * sampler N, follows XN
 XRBN XN BN VEE rppd w=4u l=0.885u b=0                  $ 75 ohm, base drops 0.5 V in hold
@@ -31,14 +30,6 @@ XQ3N YN CKH E3N VEE npn13G2 Nx=4                       $ hold switch, 4 mA
 XRE3N E3N TSN VEE rppd w=14u l=0.54u b=0               $ 15 ohm
 XQCN BN CASB YN VEE npn13G2 Nx=4                       $ holds Q3 near Vbe - 0.3 V
 XQDN VCC HN BP VEE npn13G2 Nx=4                        $ C_FF, reverse-biased copy of Q5 junction
-XMUN HN PUH_B VCC VCC sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ parks H at VCC, leakage only
-
-* cascode bias
-* The divider is opened in power-down, so CASB rests at VCC through the top resistor.
-XRCT VCC CASB VEE rppd w=0.5u l=7.5u b=0               $ 4 kohm, CASB at VCC - 0.4 V
-XRCB CASB CASD VEE rppd w=0.5u l=55u b=0               $ 28 kohm, 100 uA divider
-XMCB CASD PUH_B VEE VEE sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ small against 28 kohm
-XCCB CASB VCC cap_cmim w=18.2u l=18.2u                 $ 0.5 pF, absorbs cascode base charge
 
 * wire loads
 XWXP XP VEE cparasitic c=3f

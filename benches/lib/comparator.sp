@@ -30,6 +30,9 @@ XQSD DUMP STN ES VEE npn13G2 Nx=2
 XQDC VCC VCC DUMP VEE npn13G2 Nx=2               ; diode from VCC keeps the dump device near 1.3 V
 XQTL ES VBN ETL VEE npn13G2 Nx=4                 ; 2 mA tail, overrides the preamplifier
 XRTL ETL VEE VEE rppd w=4u l=0.5u b=0            ; 50 ohm, 0.1 V
+* The kit's self-heating model has no solution for an HBT at zero current, so
+* the latch keeps a standing current while the strobe is low.
+XRKL EL VEE VEE rppd w=0.5u l=85u b=0            ; 45 kohm, about 50 uA
 
 * wiring
 XWTI TAILI VEE cparasitic c=5f
