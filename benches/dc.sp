@@ -1,7 +1,5 @@
-SITAR dc bench: untrimmed input-referred offset in static track, from a transient
-.include ip/sitar.sp
-.include benches/lib/comparator.sp
-.include benches/lib/fixture.sp
+SITAR dc bench: untrimmed input-referred offset and gain in static track
+.include lib/blocks.sp
 
 .param vcm={vdd-0.3}
 
@@ -14,10 +12,10 @@ REB enb_s en_bias 1k
 REC enc_s en_clk 1k
 XIREF iref vccb 0 bench_iref
 
-* input at common mode, then 10 mV differential from 4 ns; a run started from
-* a nearby operating point has settled by 3 ns
-VINP inp_s 0 pwl(0 {vcm} 4n {vcm} 4.05n {vcm+0.005})
-VINN inn_s 0 pwl(0 {vcm} 4n {vcm} 4.05n {vcm-0.005})
+* differential input from 50 ohm, swept by VDIF
+VDIF dif 0 0
+BINP inp_s 0 v={vcm} + v(dif)/2
+BINN inn_s 0 v={vcm} - v(dif)/2
 RINP inp_s inp 50
 RINN inn_s inn 50
 
@@ -33,17 +31,15 @@ VSTP stp 0 {vdd-1.35}
 VSTN stn 0 {vdd-1.05}
 XCMP outp outn stp stn vccb 0 sitar_comparator_pair
 
+* A DC sweep holds every HBT at its own steady temperature, so no thermal
+* tail enters the gain.
 .control
 save v(outp) v(outn) v(inp) v(inn)
-tran 2p 6n 0 5p
+dc VDIF -0.01 0.01 0.01
 let vout = v(outp) - v(outn)
 let vpin = v(inp) - v(inn)
-meas tran vzero avg vout from=3n to=4n
-meas tran pzero avg vpin from=3n to=4n
-meas tran vstep avg vout from=5.5n to=6n
-meas tran pstep avg vpin from=5.5n to=6n
-let gain = (vstep - vzero) / (pstep - pzero)
-let offset = 1000 * (pzero - vzero / gain)
+let gain = (vout[2] - vout[0]) / (vpin[2] - vpin[0])
+let offset = 1000 * (vpin[1] - vout[1] / gain)
 echo "dc_gain = $&gain"
 echo "offset_mv = $&offset"
 .endc

@@ -1,7 +1,5 @@
 SITAR sfdr bench: 29/64 x 10 GHz tone, 10 GS/s, comparator pair load
-.include ip/sitar.sp
-.include benches/lib/comparator.sp
-.include benches/lib/fixture.sp
+.include lib/blocks.sp
 
 .param fclk=10e9
 .param fin={29/64*fclk}
@@ -35,7 +33,6 @@ VCKN ckn_s 0 pulse({vcm+0.15} {vcm-0.15} 0 20p 20p 30p 100p)
 RCKP ckp_s ckp 50
 RCKN ckn_s ckn 50
 
-* macro
 XDUT inp inn ckp ckn outp outn iref en_bias en_clk vcc vddl 0 sitar
 
 * comparator pair, strobed in hold
@@ -43,17 +40,19 @@ VSTP stp 0 pulse({vdd-1.35} {vdd-1.05} 75p 15p 15p 20p 100p)
 VSTN stn 0 pulse({vdd-1.05} {vdd-1.35} 75p 15p 15p 20p 100p)
 XCMP outp outn stp stn vccb 0 sitar_comparator_pair
 
+* The run starts from the static operating point and every HBT then heats to
+* its clocked dissipation with about 5 ns, so the record starts at 25 ns.
 .control
 save v(outp) v(outn) v(inp) v(inn) v(vcc) v(vddl) v(iref) i(VCC) i(VDDL) i(VIREF)
-tran 0.5p 8.5n 0 1p
+tran 0.5p 31.5n 24n 1p
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 let pvcc = -v(vcc)*i(VCC)
 let pvddl = -v(vddl)*i(VDDL)
 let piref = v(iref)*i(VIREF)
-meas tran p_vcc avg pvcc from=2n to=8.5n
-meas tran p_vddl avg pvddl from=2n to=8.5n
-meas tran p_iref avg piref from=2n to=8.5n
+meas tran p_vcc avg pvcc from=25n to=31.5n
+meas tran p_vddl avg pvddl from=25n to=31.5n
+meas tran p_iref avg piref from=25n to=31.5n
 echo "supply_vcc_w = $&p_vcc"
 echo "supply_vddl_w = $&p_vddl"
 echo "supply_iref_w = $&p_iref"

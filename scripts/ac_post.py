@@ -8,11 +8,11 @@ import numpy as np
 import sitar_measure as measure
 
 TONE = 5e9
-# The source steps at 3 ns, late enough for a run started from a nearby
-# operating point to settle; a line fitted before the step removes any drift.
-STEP_START = 2.95e-9
-STEP_STOP = 4.55e-9
-BASELINE = (2.0e-9, 2.95e-9)
+# The source steps at 1 ns from the static operating point; a line fitted
+# over the record before the step removes any slow drift.
+STEP_START = 0.95e-9
+STEP_STOP = 2.55e-9
+BASELINE = (0.2e-9, 0.95e-9)
 # The clock stops in hold at the pins at 1.96 ns; the first 100 ps after it
 # are left out so that the fit sees only the held output.
 HOLD_START = 2.06e-9

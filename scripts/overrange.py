@@ -1,20 +1,15 @@
-"""Clocked input at twice full scale: highest Vce of any conducting macro HBT."""
+"""overrange bench: a clocked input at twice full scale; highest Vce of any conducting macro HBT."""
 
-import argparse
-import glob
 import os
 import sys
 
 import sitar_measure as measure
 import sitar_netlist as netlist
-from corner_run import SPICEINIT, header
-from sitar_spice import ROOT, bench_includes, clock_sources, hbt_records, run_with_fallback
+from sitar_spice import bench_includes, clock_sources, environment, hbt_records, macro_texts, run_deck
 
-CORNERS = {
-    "tt": ("tt", "typ", 27, 3.3, 1.2),
-    "ss_cold": ("ss", "wcs", -40, 3.0, 1.08),
-    "ff_hot": ("ff", "bcs", 85, 3.6, 1.32),
-}
+CONDUCTING = 10e-6
+# the first 1.5 ns leave the static operating point for the clocked state
+VCE_FROM = 1.5e-9
 
 DECK = """\
 SITAR overrange: 600 mVppd at 4.53 GHz, clocked
@@ -45,46 +40,28 @@ tran 1p 4n 0 2p
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--folder", required=True)
-    options = parser.parse_args()
-    pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
-    status = 0
-    for name, (process, corner, temp, vdd, vdig) in CORNERS.items():
-        folder = os.path.abspath(os.path.join(options.folder, name))
-        os.makedirs(folder, exist_ok=True)
-        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write(SPICEINIT.format(pdk=pdk, root=ROOT))
-        try:
-            texts = []
-            for path in sorted(glob.glob(os.path.join(ROOT, "ip", "sitar*.sp"))):
-                with open(path) as handle:
-                    texts.append(handle.read())
-            devices = netlist.bench_hbts(texts)
-            saves, writes = hbt_records(devices)
-            corner_header = os.path.join(folder, "header.spice")
-            with open(corner_header, "w") as handle:
-                handle.write(header(pdk, process, corner, temp, vdd, vdig)
-                             + ".option method=gear reltol=1e-4 klu\n")
-            _, start = run_with_fallback(folder, "overrange",
-                                         DECK.format(includes=bench_includes(), clock=clock_sources(),
-                                                     saves=saves, writes=writes),
-                                         corner_header)
-            worst = (0.0, "")
-            for index, (device, *_nodes) in enumerate(devices):
-                record = measure.read_columns(os.path.join(folder, f"hbt{index}.txt"), 4)
-                # the first 1.5 ns settle from the start point
-                record = record[record[:, 0] >= 1.5e-9]
-                value = measure.worst_vce(record[:, 1], record[:, 3], 10e-6)
-                if value is not None and value > worst[0]:
-                    worst = (value, device)
-        except (measure.MeasureError, OSError) as error:
-            print(f"overrange {name}: {error}", file=sys.stderr)
-            status = 1
-            continue
-        origin = "" if start == "own" else f", started from the {start}"
-        print(f"overrange {name} (schematic{origin}): vce_max_v = {worst[0]:.4f} in {worst[1]}")
-    return status
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        header, cells = environment()
+        devices = netlist.bench_hbts(macro_texts(cells))
+        saves, writes = hbt_records(devices)
+        run_deck(folder, "overrange", DECK.format(includes=bench_includes(header, cells),
+                                                  clock=clock_sources(), saves=saves, writes=writes))
+        worst = (0.0, "")
+        for index, (device, *_nodes) in enumerate(devices):
+            record = measure.read_columns(os.path.join(folder, f"hbt{index}.txt"), 4)
+            record = record[record[:, 0] >= VCE_FROM]
+            value = measure.worst_vce(record[:, 1], record[:, 3], CONDUCTING)
+            if value is not None and value > worst[0]:
+                worst = (value, device)
+        if not worst[1]:
+            raise measure.MeasureError("no HBT conducted")
+    except (measure.MeasureError, OSError) as error:
+        print(f"overrange: {error}", file=sys.stderr)
+        return 1
+    print(f"overrange_vce_max_v = {worst[0]:.4f}")
+    print(f"note: highest Vce in {worst[1]}")
+    return 0
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import sys
 
 import sitar_measure as measure
 import sitar_netlist as netlist
-from sitar_spice import bench_includes, clock_sources, environment, macro_texts, run_with_fallback
+from sitar_spice import bench_includes, clock_sources, environment, macro_texts, run_deck
 
 PROBE = 1e-6
 LIMIT_OHM = 100e3
@@ -69,14 +69,13 @@ def main():
         bases = sorted({base for _device, _collector, base, _emitter in devices} - {"0"})
         saves, prints = base_lines(bases)
         names = [f"base{index}_v" for index in range(len(bases))]
-        common = dict(includes=bench_includes(cells), clock=clock_sources(), saves=saves,
+        common = dict(includes=bench_includes(header, cells), clock=clock_sources(), saves=saves,
                       bases=prints)
 
-        plain_log, start = run_with_fallback(folder, "pd", DECK.format(title="currents", probes="",
-                                                                        **common), header)
+        plain_log = run_deck(folder, "pd", DECK.format(title="currents", probes="", **common))
         probes = "\n".join(f"IPROBE{index} 0 {node} {PROBE}" for index, node in enumerate(bases))
-        probed_log, probed_start = run_with_fallback(
-            folder, "pd_probes", DECK.format(title="with base probes", probes=probes, **common), header)
+        probed_log = run_deck(folder, "pd_probes",
+                              DECK.format(title="with base probes", probes=probes, **common))
 
         currents = measure.read_figures(plain_log, ["i_vcc_a", "i_vddl_a", "i_iref_a"])
         plain = measure.read_figures(plain_log, names)
@@ -86,9 +85,6 @@ def main():
         print(f"pd_bench: {error}", file=sys.stderr)
         return 1
 
-    for label, origin in (("plain", start), ("probed", probed_start)):
-        if origin != "own":
-            print(f"note: the {label} run started from the {origin}")
     total = sum(measure.magnitude(value) for value in currents.values())
     print(f"ipd_ua = {total * 1e6:.4f}")
     for name, value in currents.items():

@@ -8,25 +8,28 @@ import sitar_measure as measure
 PERIOD = 100e-12
 CYCLES = 29
 WINDOWS = 64
-# The first recorded hold phase starts at the pins 60 ps into the 21st clock
-# period; reads sit after the clock buffer and output buffer delays.
-FIRST_HOLD = 2.06e-9
+# The first recorded hold phase starts at the pins 60 ps into the 251st clock
+# period, after the thermal settling; reads sit after the clock buffer and
+# output buffer delays.
+FIRST_HOLD = 25.06e-9
 READS = (45e-12, 62e-12)
 
 def figures(folder):
     table = measure.read_columns(os.path.join(folder, "sfdr_out.txt"), 4)
     time, vout, vin = table[:, 0], table[:, 1], table[:, 3]
     reads = measure.hold_reads(time, vout, PERIOD, FIRST_HOLD, READS, WINDOWS)
-    supplies = measure.read_figures(os.path.join(folder, "sfdr.log"),
+    supplies = measure.read_figures(os.path.join(folder, "run.log"),
                                     ["supply_vcc_w", "supply_vddl_w", "supply_iref_w"])
     power = sum(measure.magnitude(value) for value in supplies.values())
 
     pins = measure.hold_reads(time, vin, PERIOD, FIRST_HOLD, (0.0,), WINDOWS)
     pin_amplitude, _ = measure.sine_fit(pins[:, 0], CYCLES)
     out_amplitude, _ = measure.sine_fit(reads[:, -1], CYCLES)
+    sfdr, spur = measure.worst_spur(reads[:, -1], CYCLES)
     return {
         "hold_sinad_db": measure.hold_sinad_db(reads, CYCLES),
-        "sfdr_db": measure.sfdr_db(reads[:, -1], CYCLES),
+        "sfdr_db": sfdr,
+        "sfdr_spur_bin": spur,
         "power_mw": power * 1e3,
         "vin_mvppd": 2e3 * pin_amplitude,
         "vout_mvppd": 2e3 * out_amplitude,

@@ -99,8 +99,8 @@ def hold_sinad_db(reads, cycles):
     return 10 * math.log10(amplitude ** 2 / 2 / noise)
 
 
-def sfdr_db(samples, cycles):
-    """SFDR of a coherent record: fundamental bin against the largest other bin but DC."""
+def worst_spur(samples, cycles):
+    """SFDR of a coherent record and the bin of its largest spur, DC left out."""
     samples = np.asarray(samples, dtype=float)
     count = samples.size
     if count < 8 or not 0 < cycles < count / 2:
@@ -109,13 +109,19 @@ def sfdr_db(samples, cycles):
         raise MeasureError("tone cycles and record length share a factor")
     power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
     fundamental = power[cycles]
-    spurs = np.delete(power[1:], cycles - 1)
     if fundamental == 0:
         raise MeasureError("no signal at the tone bin")
-    worst = spurs.max()
-    if worst == 0:
-        return math.inf
-    return 10 * math.log10(fundamental / worst)
+    spurs = power.copy()
+    spurs[0] = spurs[cycles] = 0.0
+    spur = int(np.argmax(spurs))
+    if spurs[spur] == 0:
+        return math.inf, spur
+    return 10 * math.log10(fundamental / spurs[spur]), spur
+
+
+def sfdr_db(samples, cycles):
+    """SFDR of a coherent record: fundamental bin against the largest other bin but DC."""
+    return worst_spur(samples, cycles)[0]
 
 
 # frequency response

@@ -83,6 +83,49 @@ def flatten_hbts(subcircuits, top, instance, connections):
     return devices
 
 
+def leaf_devices(subcircuits, top, instance, connections):
+    """Every device below `instance` that is not one of the given subcircuits, as (model, nodes)."""
+    if top not in subcircuits:
+        raise MeasureError(f"no subcircuit {top}")
+    ports, instances = subcircuits[top]
+    if len(ports) != len(connections):
+        raise MeasureError(f"{instance}: {len(connections)} nodes for {len(ports)} ports of {top}")
+    mapping = dict(zip(ports, connections))
+
+    def node(name):
+        if name in mapping:
+            return mapping[name]
+        return "0" if name in ("0", "gnd") else f"{instance}.{name}"
+
+    devices = []
+    for name, nodes, model in instances:
+        if model in subcircuits:
+            devices.extend(leaf_devices(subcircuits, model, f"{instance}.{name}", [node(n) for n in nodes]))
+        else:
+            devices.append((model, [node(n) for n in nodes]))
+    return devices
+
+
+def resistor_only_nodes(devices, resistors=("rppd", "rhigh", "rsil")):
+    """Nodes that only resistors touch."""
+    touching = {}
+    for model, nodes in devices:
+        for node in nodes:
+            touching.setdefault(node, set()).add(model in resistors)
+    return {node for node, kinds in touching.items() if kinds == {True}}
+
+
+def instance_paths(subcircuits, top, instance):
+    """Paths of `instance` and of every instance of the given subcircuits below it."""
+    if top not in subcircuits:
+        raise MeasureError(f"no subcircuit {top}")
+    paths = {instance}
+    for name, _nodes, model in subcircuits[top][1]:
+        if model in subcircuits:
+            paths |= instance_paths(subcircuits, model, f"{instance}.{name}")
+    return paths
+
+
 MACRO_PINS = ["inp", "inn", "ckp", "ckn", "outp", "outn", "iref", "en_bias", "en_clk",
               "vcc", "vddl", "0"]
 COMPARATOR_PINS = ["outp", "outn", "stp", "stn", "vccb", "0"]

@@ -8,62 +8,34 @@ import numpy as np
 
 import sitar_measure as measure
 import sitar_netlist as netlist
-from sitar_spice import (ROOT, bench_includes, clock_sources, environment, hbt_records,
-                         macro_texts, run_with_fallback)
+from sitar_spice import NODE, ROOT, environment, hbt_records, macro_texts, run_deck
 
 PERIOD = 100e-12
 READS = (45e-12, 62e-12)
 CONDUCTING = 10e-6
-# the bridge outputs at time zero, while the bench holds both enables high
-RUN_LEVELS = "VXB en_bias_d 0 {vdig}\nVXC en_clk_d 0 {vdig}\nVXR ready 0 0"
-# Sequencer clock edges fall at 0.5 ns + k x 10 ns: bias_en rises on the
-# third edge after reset (two synchronizer stages), at 20.5 ns, clk_en one edge
-# later and ready two edges after bias_en. Reset is asserted from run at
-# 44 ns, which drops both enables at once.
-STOP = 47e-9
-RESET_AT = 44e-9
-# Vce is judged from 10 ns on. Before that the run settles from the operating
-# point it starts from and through the power-down that the bench's enables set
-# off at 1 ns; the reset from run at 44 ns covers the power-down entry.
-VCE_FROM = 10e-9
 
-COMMON = """\
-{includes}
+# Sequencer clock edges fall at 0.5 ns + k x 10 ns with req high from the
+# start: bias_en rises at 20.5 ns (two synchronizer stages), clk_en at 30.5 ns
+# and ready at 40.5 ns. req falls at 39 ns, so clk_en and ready fall at
+# 60.5 ns and bias_en at 70.5 ns.
+REQ_FALL = 39e-9
+WAKE_STOP = 75e-9
 
-* With reltol=1e-4 the time step collapses where the switch and tail HBTs
-* reach zero current at power-down entry (self-heating), so these runs use the
-* simulator's default of 1e-3.
-.option reltol=1e-3
+# The reference run clocks from the running operating point and reads its
+# settled output after 25 ns; both enables then fall together at 27 ns, as the
+# sequencer's asynchronous reset drops them, and Vce is judged from 26 ns.
+SETTLED_FROM = 25.01e-9
+SETTLED_WINDOWS = 10
+RESET_AT = 27e-9
+RESET_STOP = 31e-9
+RESET_VCE_FROM = 26e-9
 
-* input held at +150 mV from 50 ohm
-VINP inp_s 0 dc {{vcm+0.075}}
-VINN inn_s 0 dc {{vcm-0.075}}
-RINP inp_s inp 50
-RINN inn_s inn 50
-
-* 10 GHz clock, running throughout; it starts in track, so the pins enter
-* hold 10 ps into each period
-{clock}
-
-XDUT inp inn ckp ckn outp outn iref en_bias en_clk vcc vddl 0 sitar
-XIREF iref vccb 0 bench_iref
-VSTP stp 0 pulse({{vdd-1.35}} {{vdd-1.05}} 75p 15p 15p 20p 100p)
-VSTN stn 0 pulse({{vdd-1.05}} {{vdd-1.35}} 75p 15p 15p 20p 100p)
-XCMP outp outn stp stn vccb 0 sitar_comparator_pair
-"""
-
-WAKE = """\
-SITAR wake from power-down under the sequencer
-{common}
-VCC vcc 0 {{vdd}}
-VCCB vccb 0 {{vdd}}
-VDDL vddl 0 {{vdig}}
-
+SEQUENCER = """\
 * sequencer, 100 MHz system clock, ready_cycles = 0 (the default count)
 VSYS sys 0 pulse(0 {{vdig}} 0.5n 50p 50p 4.95n 10n)
 * rst_n starts high and falls at 0.1 ns, so the asynchronous reset sees an edge
-VRST rst 0 pwl(0 {{vdig}} 0.1n {{vdig}} 0.15n 0 0.3n 0 0.35n {{vdig}} {reset} {{vdig}} {reset_end} 0)
-VREQ req 0 {{vdig}}
+VRST rst 0 pwl(0 {{vdig}} 0.1n {{vdig}} 0.15n 0 0.3n 0 0.35n {{vdig}})
+VREQ req 0 pwl(0 {{vdig}} {req_fall} {{vdig}} {req_end} 0)
 * One threshold for the logic inputs: between two thresholds the bridge
 * reports an unknown, and 0 to X to 1 clocks the sequencer twice.
 .model tolog adc_bridge(in_low={{0.5*vdig}} in_high={{0.5*vdig}} rise_delay=1p fall_delay=1p)
@@ -71,57 +43,59 @@ VREQ req 0 {{vdig}}
 Ain [sys rst req 0 0 0 0] [dsys drst dreq d3 d2 d1 d0] tolog
 .model sequencer d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p
 Aseq [dsys drst dreq d3 d2 d1 d0] [dbias dclk dready] sequencer
-
-* The powered-down operating point of the whole macro does not converge at
-* every corner, while the running one does. The bench therefore holds both
-* enables high until 1 ns, and the macro is powered down for 19.5 ns before the
-* sequencer's bias_en.
-.model either d_or(rise_delay=1p fall_delay=1p input_load=0)
-VPRE pre 0 pwl(0 {{vdig}} 1n {{vdig}} 1.05n 0)
-Apre [pre] [dpre] tolog
-Aeb [dbias dpre] denb either
-Aec [dclk dpre] denc either
-Aout [denb denc dready] [en_bias_d en_clk_d ready] toana
+Aout [dbias dclk dready] [en_bias_d en_clk_d ready] toana
 REB en_bias_d en_bias 100
 REC en_clk_d en_clk 100
+"""
 
-.control
+# the same enables as plain sources, for the operating point of power-down
+POWER_DOWN = """\
+VXB en_bias_d 0 0
+VXC en_clk_d 0 0
+REB en_bias_d en_bias 100
+REC en_clk_d en_clk 100
+"""
+
+# enables high, falling together with 50 ps edges at the reset
+RESET = """\
+VXB en_bias_d 0 pwl(0 {{vdig}} {reset} {{vdig}} {reset_end} 0)
+VXC en_clk_d 0 pwl(0 {{vdig}} {reset} {{vdig}} {reset_end} 0)
+REB en_bias_d en_bias 100
+REC en_clk_d en_clk 100
+"""
+
+OPERATING_POINT = """\
+op
+print all > power_down_op.txt"""
+
+WAKE = """\
 save v(outp) v(outn) v(en_bias) v(en_clk) v(ready) {saves}
 * Every HBT is recorded, so the output is kept on a 2 ps grid to bound memory.
 option interp
 tran 2p {stop} 0 2p
 let vout = v(outp) - v(outn)
-meas tran t_bias when v(en_bias)={half} rise=1 from=2n
-meas tran t_clk when v(en_clk)={half} rise=1 from=2n
+meas tran t_bias when v(en_bias)={half} rise=1
+meas tran t_clk when v(en_clk)={half} rise=1
 meas tran t_ready when v(ready)={half} rise=1
+meas tran t_clk_off when v(en_clk)={half} fall=1
+meas tran t_bias_off when v(en_bias)={half} fall=1
 echo "t_bias_s = $&t_bias"
 echo "t_clk_s = $&t_clk"
 echo "t_ready_s = $&t_ready"
+echo "t_clk_off_s = $&t_clk_off"
+echo "t_bias_off_s = $&t_bias_off"
 {writes}
 linearize vout
-wrdata wake_out.txt vout
-.endc
-.end
-"""
+wrdata wake_out.txt vout"""
 
 SETTLED = """\
-SITAR wake reference: settled track from the operating point
-{common}
-VCC vcc 0 {{vdd}}
-VCCB vccb 0 {{vdd}}
-VDDL vddl 0 {{vdig}}
-VEB en_bias 0 {{vdig}}
-VEC en_clk 0 {{vdig}}
-
-.control
-save v(outp) v(outn)
-tran 1p 3n 0 2p
+save v(outp) v(outn) {saves}
+option interp
+tran 2p {stop} 0 2p
 let vout = v(outp) - v(outn)
+{writes}
 linearize vout
-wrdata settled_out.txt vout
-.endc
-.end
-"""
+wrdata settled_out.txt vout"""
 
 
 def vdig():
@@ -140,34 +114,97 @@ def build_sequencer(folder):
     return vvp
 
 
+def initial_conditions(path, parents, excluded):
+    """.ic lines for the nets of the given instances, from an operating point printed by `print all`.
+
+    Nets of the bench itself follow their sources, and an .ic on a bridge
+    output stops XSPICE runs. The kit's device subcircuits have inner nodes
+    that only their resistors touch, and an .ic there, or on a net that only
+    resistors touch, stops the run.
+    """
+    lines = []
+    with open(path) as handle:
+        for line in handle:
+            match = NODE.match(line.strip())
+            if (match and "#" not in match.group(1) and match.group(1) not in excluded
+                    and match.group(1).rpartition(".")[0] in parents):
+                lines.append(f".ic v({match.group(1)})={match.group(2)}")
+    if not lines:
+        raise measure.MeasureError(f"{path}: no node voltages")
+    return "\n".join(lines) + "\n"
+
+
+def worst_vce(folder, devices, prefix, start, macro_count):
+    """Highest Vce of any conducting HBT from `start` on, for the macro and the comparator."""
+    worst = {}
+    for index, (device, *_nodes) in enumerate(devices):
+        record = measure.read_columns(os.path.join(folder, f"{prefix}{index}.txt"), 4)
+        record = record[record[:, 0] >= start]
+        value = measure.worst_vce(record[:, 1], record[:, 3], CONDUCTING)
+        group = "macro" if index < macro_count else "comparator"
+        if value is not None and (group not in worst or value > worst[group][0]):
+            worst[group] = (value, device)
+    if set(worst) != {"macro", "comparator"}:
+        raise measure.MeasureError(f"no HBT conducted in the {prefix} records")
+    return worst
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         header, cells = environment()
         level = vdig()
+        with open(os.path.join(ROOT, "benches", "wake.sp")) as handle:
+            template = handle.read()
         texts = macro_texts(cells)
         macro = netlist.bench_hbts(texts)
         with open(os.path.join(ROOT, "benches", "lib", "comparator.sp")) as handle:
-            comparator = netlist.bench_hbts([handle.read()], "sitar_comparator_pair", "xcmp",
-                                            netlist.COMPARATOR_PINS)
+            texts.append(handle.read())
+        comparator = netlist.bench_hbts(texts[-1:], "sitar_comparator_pair", "xcmp",
+                                        netlist.COMPARATOR_PINS)
+        subcircuits = netlist.parse_subcircuits(texts)
+        parents = (netlist.instance_paths(subcircuits, "sitar", "xdut")
+                   | netlist.instance_paths(subcircuits, "sitar_comparator_pair", "xcmp"))
+        resistive = netlist.resistor_only_nodes(
+            netlist.leaf_devices(subcircuits, "sitar", "xdut", netlist.MACRO_PINS)
+            + netlist.leaf_devices(subcircuits, "sitar_comparator_pair", "xcmp", netlist.COMPARATOR_PINS))
         devices = macro + comparator
         vvp = build_sequencer(folder)
-        common = COMMON.format(includes=bench_includes(cells), clock=clock_sources(track_first=True))
-        saves, writes = hbt_records(devices)
-        log, start = run_with_fallback(folder, "wake", WAKE.format(
-            common=common, vvp=vvp, saves=saves, writes=writes, stop=STOP,
-            reset=RESET_AT, reset_end=RESET_AT + 50e-12, half=level / 2), header,
-            digital_levels=RUN_LEVELS)
-        _, settled_start = run_with_fallback(folder, "settled", SETTLED.format(common=common), header)
+        common = dict(header=header, cells=cells, root=ROOT)
+        half = level / 2
 
-        times = measure.read_figures(log, ["t_bias_s", "t_clk_s", "t_ready_s"])
+        # power-down operating point of this corner and sample, without the
+        # sequencer, whose bridges stop the solver at time zero
+        run_deck(folder, "power_down_op", template.format(
+            title="power-down operating point", enables=POWER_DOWN, control=OPERATING_POINT,
+            **common))
+        with open(os.path.join(folder, "power_down_ic.spice"), "w") as handle:
+            handle.write(initial_conditions(os.path.join(folder, "power_down_op.txt"), parents,
+                                            resistive))
+
+        saves, writes = hbt_records(devices, "wake")
+        enables = SEQUENCER.format(vvp=vvp, req_fall=REQ_FALL, req_end=REQ_FALL + 50e-12)
+        enables += ".include power_down_ic.spice\n"
+        log = run_deck(folder, "wake", template.format(
+            title="wake-up from power-down under the sequencer", enables=enables,
+            control=WAKE.format(saves=saves, writes=writes, stop=WAKE_STOP, half=half), **common))
+
+        saves, writes = hbt_records(devices, "reset")
+        run_deck(folder, "settled", template.format(
+            title="settled reference, then a reset from run",
+            enables=RESET.format(reset=RESET_AT, reset_end=RESET_AT + 50e-12),
+            control=SETTLED.format(saves=saves, writes=writes, stop=RESET_STOP), **common))
+
+        times = measure.read_figures(log, ["t_bias_s", "t_clk_s", "t_ready_s", "t_clk_off_s",
+                                           "t_bias_off_s"])
         wake = measure.read_columns(os.path.join(folder, "wake_out.txt"), 2)
         settled = measure.read_columns(os.path.join(folder, "settled_out.txt"), 2)
 
         # held samples: the pins enter hold 10 ps into each clock period
-        reference = measure.hold_reads(settled[:, 0], settled[:, 1], PERIOD, 2.01e-9, READS, 9)
-        windows = int((RESET_AT - times["t_bias_s"]) / PERIOD) - 1
+        reference = measure.hold_reads(settled[:, 0], settled[:, 1], PERIOD, SETTLED_FROM, READS,
+                                       SETTLED_WINDOWS)
         first = (np.floor(times["t_bias_s"] / PERIOD) + 1.1) * PERIOD
+        windows = int((times["t_clk_off_s"] - first) / PERIOD) - 1
         reads = measure.hold_reads(wake[:, 0], wake[:, 1], PERIOD, first, READS, windows)
         instants = first + PERIOD * np.arange(windows)
         target = reference.mean(axis=0)
@@ -175,35 +212,29 @@ def main():
             settle = max(measure.settle_time(instants, reads[:, index], target[index], 0.01)
                          for index in range(len(READS)))
         except measure.MeasureError:
-            # not settled before the reset: report the whole record, which fails the row
-            print("note: output not within 1% before the reset")
+            # not settled before the clock stops: report the whole record, which fails the row
+            print("note: output not within 1% before the clock stops")
             settle = instants[-1]
 
-        worst = {}
-        for index, (device, *_nodes) in enumerate(devices):
-            record = measure.read_columns(os.path.join(folder, f"hbt{index}.txt"), 4)
-            record = record[record[:, 0] >= VCE_FROM]
-            value = measure.worst_vce(record[:, 1], record[:, 3], CONDUCTING)
-            group = "macro" if index < len(macro) else "comparator"
-            if value is not None and (group not in worst or value > worst[group][0]):
-                worst[group] = (value, device)
-        if set(worst) != {"macro", "comparator"}:
-            raise measure.MeasureError("no HBT conducted during the run")
+        through_wake = worst_vce(folder, devices, "wake", 0.0, len(macro))
+        at_reset = worst_vce(folder, devices, "reset", RESET_VCE_FROM, len(macro))
     except (measure.MeasureError, OSError) as error:
         print(f"wake_bench: {error}", file=sys.stderr)
         return 1
 
-    for label, origin in (("wake", start), ("settled", settled_start)):
-        if origin != "own":
-            print(f"note: the {label} run started from the {origin}")
     print(f"wake_ns = {(settle - times['t_bias_s']) * 1e9:.4f}")
     print(f"clk_after_bias_ns = {(times['t_clk_s'] - times['t_bias_s']) * 1e9:.4f}")
     print(f"ready_after_bias_ns = {(times['t_ready_s'] - times['t_bias_s']) * 1e9:.4f}")
+    print(f"bias_after_clk_off_ns = {(times['t_bias_off_s'] - times['t_clk_off_s']) * 1e9:.4f}")
     print(f"settled_out_mv = {1e3 * target[-1]:.4f}")
-    print(f"vce_max_v = {worst['macro'][0]:.4f}")
-    print(f"note: highest Vce in {worst['macro'][1]}")
-    print(f"cmp_vce_max_v = {worst['comparator'][0]:.4f}")
-    print(f"note: highest comparator Vce in {worst['comparator'][1]}")
+    for label, worst in (("wake", through_wake), ("reset", at_reset)):
+        print(f"vce_{label}_v = {worst['macro'][0]:.4f}")
+        print(f"note: highest Vce through the {label} run in {worst['macro'][1]}")
+    vce = max(through_wake["macro"][0], at_reset["macro"][0])
+    print(f"vce_max_v = {vce:.4f}")
+    comparator = max(through_wake["comparator"], at_reset["comparator"])
+    print(f"cmp_vce_max_v = {comparator[0]:.4f}")
+    print(f"note: highest comparator Vce in {comparator[1]}")
     return 0
 
 

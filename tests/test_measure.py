@@ -38,6 +38,21 @@ def test_sfdr_ignores_dc_and_counts_halved_amplitude():
     assert measure.sfdr_db(samples, 29) == pytest.approx(33.98, abs=0.01)
 
 
+@pytest.mark.parametrize("spurs, worst", [({23: 0.01, 6: 0.005}, 23), ({23: 0.005, 6: 0.01}, 6)])
+def test_worst_spur_names_the_larger_spur_bin(spurs, worst):
+    sfdr, spur = measure.worst_spur(coherent({29: 1.0, **spurs}), 29)
+    assert spur == worst
+    assert sfdr == pytest.approx(40.0, abs=0.01)
+
+
+def test_worst_spur_of_a_drift_is_bin_one():
+    # a slow gain drift across the record puts its spur next to DC, not at the tone
+    count = 64
+    index = np.arange(count)
+    samples = coherent({29: 1.0}) + 0.02 * np.cos(2 * np.pi * index / count)
+    assert measure.worst_spur(samples, 29)[1] == 1
+
+
 def test_sfdr_rejects_tone_sharing_a_factor():
     with pytest.raises(measure.MeasureError):
         measure.sfdr_db(coherent({16: 1.0}), 16)
@@ -230,17 +245,32 @@ def test_macro_hbts_port_count_mismatch_fails():
         netlist.bench_hbts([text], connections=["vcc"])
 
 
-# start-point headers
+# operating point conditions
 
-def test_nominal_header_drops_mismatch_and_can_go_typical():
-    import sitar_spice
-    with open(os.path.join(CASES, "header_ss_cold_mismatch.spice")) as handle:
-        text = handle.read()
-    plain = sitar_spice.nominal_header(text, typical=False)
-    assert "_mismatch" not in plain
-    assert "cornerHBT.lib hbt_wcs" in plain and ".temp -40" in plain
-    typical = sitar_spice.nominal_header(text, typical=True)
-    assert "cornerHBT.lib hbt_typ" in typical and "cornerMOSlv.lib mos_tt" in typical
-    assert ".temp 27" in typical and ".param vdd=3.0" in typical
-    corner = sitar_spice.nominal_header(text, typical=True, supplies=True)
-    assert ".param vdd=3.3" in corner and ".param vdig=1.2" in corner
+def test_resistor_only_nodes_and_instance_paths():
+    with open(os.path.join(CASES, "hierarchy.sp")) as handle:
+        text = handle.read() + ".subckt chain a b\nXR1 a mid 0 rppd w=1u l=1u\nXR2 mid b 0 rppd w=1u l=1u\n.ends\n"
+    text = text.replace("R1 VCC C1 100", "R1 VCC C1 100\nXC C1 VEE chain")
+    subcircuits = netlist.parse_subcircuits([text])
+    paths = netlist.instance_paths(subcircuits, "sitar", "xdut")
+    assert paths == {"xdut", "xdut.xa", "xdut.xb", "xdut.xa.xc", "xdut.xb.xc"}
+    devices = netlist.leaf_devices(subcircuits, "sitar", "xdut", ["inp", "inn", "vcc", "0"])
+    assert netlist.resistor_only_nodes(devices) == {"xdut.xa.xc.mid", "xdut.xb.xc.mid"}
+
+
+def test_initial_conditions_keep_own_nets_only(tmp_path):
+    import wake_bench
+    printed = tmp_path / "op.txt"
+    printed.write_text("xdut.xa.c1 = 1.5\nxdut.xa.xq1.s1 = 0.0\nvcc = 3.3\nvcc#branch = -0.1\n"
+                       "xdut.xa.xc.mid = 2.0\n")
+    text = wake_bench.initial_conditions(str(printed), {"xdut", "xdut.xa", "xdut.xa.xc"},
+                                         {"xdut.xa.xc.mid"})
+    assert text == ".ic v(xdut.xa.c1)=1.5\n"
+
+
+def test_initial_conditions_of_nothing_fail(tmp_path):
+    import wake_bench
+    printed = tmp_path / "op.txt"
+    printed.write_text("vcc = 3.3\n")
+    with pytest.raises(measure.MeasureError):
+        wake_bench.initial_conditions(str(printed), {"xdut"}, set())
