@@ -5,7 +5,7 @@ import sys
 
 import sitar_measure as measure
 import sitar_netlist as netlist
-from sitar_spice import bench_includes, clock_sources, environment, macro_texts, run_deck
+from sitar_spice import bench_includes, clock_sources, environment, macro_texts, run_decks
 
 PROBE = 1e-6
 LIMIT_OHM = 100e3
@@ -72,10 +72,10 @@ def main():
         common = dict(includes=bench_includes(header, cells), clock=clock_sources(), saves=saves,
                       bases=prints)
 
-        plain_log = run_deck(folder, "pd", DECK.format(title="currents", probes="", **common))
         probes = "\n".join(f"IPROBE{index} 0 {node} {PROBE}" for index, node in enumerate(bases))
-        probed_log = run_deck(folder, "pd_probes",
-                              DECK.format(title="with base probes", probes=probes, **common))
+        plain_log, probed_log = run_decks(folder, [
+            ("pd", DECK.format(title="currents", probes="", **common)),
+            ("pd_probes", DECK.format(title="with base probes", probes=probes, **common))])
 
         currents = measure.read_figures(plain_log, ["i_vcc_a", "i_vddl_a", "i_iref_a"])
         plain = measure.read_figures(plain_log, names)

@@ -17,18 +17,30 @@ NODE = re.compile(r"^([A-Za-z0-9_.#]+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 def run_deck(folder, name, text):
     """Write and run one deck in folder; any ngspice error fails the bench."""
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    log = os.path.join(folder, name + ".log")
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle,
-                              stderr=subprocess.STDOUT)
-    with open(log) as handle:
-        errors = [line.strip() for line in handle if FAILURE.search(line)]
-    if done.returncode != 0 or errors:
-        raise MeasureError(f"{name} failed ({done.returncode}): {'; '.join(errors[:3])}")
-    return log
+    return run_decks(folder, [(name, text)])[0]
+
+
+def run_decks(folder, decks):
+    """Write and run (name, text) decks side by side, one ngspice each; returns their logs."""
+    started = []
+    for name, text in decks:
+        path = os.path.join(folder, name + ".sp")
+        with open(path, "w") as handle:
+            handle.write(text)
+        log = os.path.join(folder, name + ".log")
+        with open(log, "w") as handle:
+            started.append((name, log, subprocess.Popen(["ngspice", "-b", path], cwd=folder,
+                                                        stdout=handle, stderr=subprocess.STDOUT)))
+    failures = []
+    for name, log, process in started:
+        code = process.wait()
+        with open(log) as handle:
+            errors = [line.strip() for line in handle if FAILURE.search(line)]
+        if code != 0 or errors:
+            failures.append(f"{name} failed ({code}): {'; '.join(errors[:3])}")
+    if failures:
+        raise MeasureError("; ".join(failures))
+    return [log for _name, log, _process in started]
 
 
 def bench_includes(header, cells=None):

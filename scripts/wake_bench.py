@@ -8,7 +8,7 @@ import numpy as np
 
 import sitar_measure as measure
 import sitar_netlist as netlist
-from sitar_spice import NODE, ROOT, environment, hbt_records, macro_texts, run_deck
+from sitar_spice import NODE, ROOT, environment, hbt_records, macro_texts, run_deck, run_decks
 
 PERIOD = 100e-12
 READS = (45e-12, 62e-12)
@@ -185,15 +185,15 @@ def main():
         saves, writes = hbt_records(devices, "wake")
         enables = SEQUENCER.format(vvp=vvp, req_fall=REQ_FALL, req_end=REQ_FALL + 50e-12)
         enables += ".include power_down_ic.spice\n"
-        log = run_deck(folder, "wake", template.format(
+        wake_deck = template.format(
             title="wake-up from power-down under the sequencer", enables=enables,
-            control=WAKE.format(saves=saves, writes=writes, stop=WAKE_STOP, half=half), **common))
-
+            control=WAKE.format(saves=saves, writes=writes, stop=WAKE_STOP, half=half), **common)
         saves, writes = hbt_records(devices, "reset")
-        run_deck(folder, "settled", template.format(
+        settled_deck = template.format(
             title="settled reference, then a reset from run",
             enables=RESET.format(reset=RESET_AT, reset_end=RESET_AT + 50e-12),
-            control=SETTLED.format(saves=saves, writes=writes, stop=RESET_STOP), **common))
+            control=SETTLED.format(saves=saves, writes=writes, stop=RESET_STOP), **common)
+        log, _ = run_decks(folder, [("wake", wake_deck), ("settled", settled_deck)])
 
         times = measure.read_figures(log, ["t_bias_s", "t_clk_s", "t_ready_s", "t_clk_off_s",
                                            "t_bias_off_s"])
