@@ -16,10 +16,10 @@ CONDUCTING = 10e-6
 
 # Sequencer clock edges fall at 0.5 ns + k x 10 ns with req high from the
 # start: bias_en rises at 20.5 ns (two synchronizer stages), clk_en at 30.5 ns
-# and ready at 40.5 ns. req falls at 39 ns, so clk_en and ready fall at
-# 60.5 ns and bias_en at 70.5 ns.
-REQ_FALL = 39e-9
-WAKE_STOP = 75e-9
+# and ready at 40.5 ns. req falls at 29 ns, so clk_en and ready fall at
+# 50.5 ns and bias_en at 60.5 ns.
+REQ_FALL = 29e-9
+WAKE_STOP = 65e-9
 
 # The reference run clocks from the running operating point and reads its
 # settled output after 25 ns; both enables then fall together at 27 ns, as the
