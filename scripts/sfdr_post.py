@@ -9,10 +9,11 @@ PERIOD = 100e-12
 CYCLES = 29
 WINDOWS = 64
 # The first recorded hold phase starts at the pins 60 ps into the 251st clock
-# period, after the thermal settling; reads sit after the clock buffer and
-# output buffer delays.
+# period, after the thermal settling. The held plateau at the output runs
+# from about 20 to 55 ps after that at tt; a later read meets the next track
+# edge, which comes earlier in some mismatch samples.
 FIRST_HOLD = 25.06e-9
-READS = (45e-12, 62e-12)
+READS = (40e-12, 55e-12)
 
 def figures(folder):
     table = measure.read_columns(os.path.join(folder, "sfdr_out.txt"), 4)

@@ -11,7 +11,7 @@ import sitar_netlist as netlist
 from sitar_spice import NODE, ROOT, environment, hbt_records, macro_texts, run_deck, run_decks
 
 PERIOD = 100e-12
-READS = (45e-12, 62e-12)
+READS = (40e-12, 55e-12)
 CONDUCTING = 10e-6
 
 # Sequencer clock edges fall at 0.5 ns + k x 10 ns with req high from the
