@@ -13,9 +13,12 @@ REC enc_s en_clk 1k
 XIREF iref vccb 0 bench_iref
 
 * differential input from 50 ohm, swept by VDIF
+* Linear controlled sources: with behavioural ones the operating point failed
+* in most mismatch samples.
 VDIF dif 0 0
-BINP inp_s 0 v={vcm} + v(dif)/2
-BINN inn_s 0 v={vcm} - v(dif)/2
+VCMS cms 0 {vcm}
+EINP inp_s cms dif 0 0.5
+EINN inn_s cms dif 0 -0.5
 RINP inp_s inp 50
 RINN inn_s inn 50
 
@@ -35,11 +38,11 @@ XCMP outp outn stp stn vccb 0 sitar_comparator_pair
 * tail enters the gain.
 .control
 save v(outp) v(outn) v(inp) v(inn)
-dc VDIF -0.01 0.01 0.01
+dc VDIF 0 0.01 0.01
 let vout = v(outp) - v(outn)
 let vpin = v(inp) - v(inn)
-let gain = (vout[2] - vout[0]) / (vpin[2] - vpin[0])
-let offset = 1000 * (vpin[1] - vout[1] / gain)
+let gain = (vout[1] - vout[0]) / (vpin[1] - vpin[0])
+let offset = 1000 * (vpin[0] - vout[0] / gain)
 echo "dc_gain = $&gain"
 echo "offset_mv = $&offset"
 .endc

@@ -82,6 +82,10 @@ XMhs HD PDB VCC VCC sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=
 XMh HD HG BL VEE sg13_hv_nmos w=50u l=0.45u ng=5 as=11p ad=11p ps=62.2u pd=62.2u $ five 10 um fingers, 0.55 mA
 XRh BL VEE VEE rppd w=2u l=65u b=0 m=5 $ helper bias, five units of 8.5 kohm
 XCn NREF VEE cap_cmim w=5u l=5u $ loop compensation with the MOS cap below
+* NREF has no DC path of its own in run, only the reference loop, and Newton
+* failed on it in a quarter of the mismatch samples. The leak to the precharge
+* level, which sits within 30 mV of NREF, gives it one at no cost in current.
+XRnl NREF NK VEE rppd w=0.5u l=960u b=0 $ 500 kohm, under 0.1 uA in run
 * The helper channel charge returns to HG when the helper turns on. XMdh
 * takes a matching charge when PDB falls, so NREF does not jump at wake-up.
 XMdh PDB HG PDB VEE sg13_hv_nmos w=46u l=0.45u ng=4 as=12.19p ad=8.74p ps=71.12u pd=47.52u $ cancels the helper kick
