@@ -6,9 +6,9 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 
-.PHONY: all rtl sfdr test check level-shift overrange clean
+.PHONY: all rtl layout layout-figure sfdr test check level-shift overrange clean
 
-all: rtl
+all: rtl layout
 
 # sequencer, compiled as the wake bench loads it
 rtl: $(BUILD)/rtl/sitar_seq.vvp
@@ -16,6 +16,18 @@ rtl: $(BUILD)/rtl/sitar_seq.vvp
 $(BUILD)/rtl/sitar_seq.vvp: rtl/sitar_seq.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $<
+
+# core layout; klayout's Python module may live in its own interpreter
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+layout: $(BUILD)/gds/sitar_core.gds
+
+$(BUILD)/gds/sitar_core.gds: layout/sitar_core.py
+	$(KLAYOUT_PYTHON) layout/sitar_core.py --out $@
+
+# picture of the core for the docs, committed
+layout-figure: $(BUILD)/gds/sitar_core.gds
+	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=doc/figures/sitar_core_layout.png
 
 # main job: the sfdr bench at the typical corner
 sfdr: rtl

@@ -26,8 +26,9 @@ C_Y, B_Y = 1.14, -1.13        # collector and base strip centres, emitter at 0
 # floorplan
 ROW_Y = {name: index * PITCH_Y for index, name in enumerate(["Q3", "QC", "QD", "Q5", "Q4"])}
 Q1_Y = -14.0
+INP_Y, TPP_Y = -18.4, -20.6   # input and tail lines below the pair, kept apart
 TIE_X = 23.2                  # outer ring of the sampler block
-HP_Y, HN_Y = 29.6, 30.4       # hold lines under the C_H array
+HP_Y, HN_Y = 29.3, 30.7       # hold lines under the C_H array
 CH_Y = 32.7                   # bottom edge of the MIM units
 
 LAYERS = dict(
@@ -93,7 +94,8 @@ class Core:
         if base:
             self.box("m1", left - 0.925, y - 1.25, right + 0.925, y - 1.01)
         if emitter:
-            self.box("m2", left - 0.925, y - 0.77, right + 0.925, y + 0.785)
+            # a narrow bridge between the cells' own emitter plates keeps the fast nodes light
+            self.box("m2", left - 0.925, y - 0.2, right + 0.925, y + 0.2)
 
     def rppd_cell(self, w, l):
         """The kit PCell's rppd with b = 0, body w by l from the origin, heads below and above."""
@@ -188,16 +190,16 @@ class Core:
             self.vline("m3", side * 17.0, y + C_Y, -9.6)
             self.via(side * 17.0, -9.6, 3, 4)
             self.via(side * 17.5, y + B_Y, 1, 3, pad=-1)
-            self.vline("m3", side * 17.5, y + B_Y, -19.0)
-            self.via(side * 17.5, -19.0, 3, 4)
+            self.vline("m3", side * 17.5, y + B_Y, INP_Y)
+            self.via(side * 17.5, INP_Y, 3, 4)
             self.via(side * 15.5, y, 2, 3)
-            self.vline("m3", side * 15.5, y, -20.2)
-            self.via(side * 15.5, -20.2, 3, 4)
-        self.hline("m4", -19.0, -17.5, 17.5)
-        self.hline("m4", -20.2, -15.5, 15.5)
-        self.label("m4", "INP", 0, -19.0)
+            self.vline("m3", side * 15.5, y, TPP_Y)
+            self.via(side * 15.5, TPP_Y, 3, 4)
+        self.hline("m4", INP_Y, -17.5, 17.5)
+        self.hline("m4", TPP_Y, -15.5, 15.5)
+        self.label("m4", "INP", 0, INP_Y)
         self.label("m1", "INN", -4.0, y + B_Y)
-        self.label("m4", "TPP", -8.0, -20.2)
+        self.label("m4", "TPP", -8.0, TPP_Y)
 
         # substrate ties
         edge = dummy + 2.9
@@ -212,8 +214,8 @@ class Core:
         low, high = self.resistor(RED, db.DTrans(-w / 2, -22.0))
         self.via(0.0, high.y, 1, 3)
         self.via(0.7, low.y, 1, 3)
-        self.vline("m3", 0.7, low.y, -20.2)
-        self.via(0.7, -20.2, 3, 4)
+        self.vline("m3", 0.7, low.y, TPP_Y)
+        self.via(0.7, TPP_Y, 3, 4)
 
         # TPN from the middle emitters down to R_ED and the C_ED bottom plate
         self.via(0.0, Q1_Y, 2, 3)
@@ -227,7 +229,7 @@ class Core:
         self.top_via(0.0, -23.0)
         self.box("tm1", -0.82, y0 + CED - edge - 0.1, 0.82, -22.37)
         self.via(0.0, -23.0, 4, 5)
-        self.vline("m4", 0.0, -23.0, -20.2)
+        self.vline("m4", 0.0, -23.0, TPP_Y)
 
     def load_resistors(self):
         # R_C in the channel: X below, VCC above
@@ -286,7 +288,7 @@ class Core:
             self.vline("m3", x, ROW_Y["Q5"], hold_y)
             self.via(x, hold_y, 3, 4)
 
-            # the other side's hold line down to this side's C_FF base
+            # down to the C_FF base on the other side
             x = -side * 2.3
             self.via(x, hold_y, 3, 4)
             self.vline("m3", x, hold_y, ROW_Y["QD"] + B_Y)
@@ -370,7 +372,7 @@ class Core:
                 self.via(x, HP_Y, 4, 5)
             else:
                 self.via(x, island, 4, 5)
-                self.vline("m4", x, island, HN_Y)
+                self.vline("m4", x, island, HN_Y, width=0.4)
         p = [x for x, net in zip(centres, nets) if net == "HP"]
         n = [x for x, net in zip(centres, nets) if net == "HN"]
         self.hline("m4", HP_Y, min(p), max(p))
