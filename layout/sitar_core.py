@@ -2,14 +2,13 @@
 """Layout of sitar_core: common-centroid input pair, mirrored samplers, C_H array."""
 
 import argparse
-import math
 import os
 
 import klayout.db as db
 
 # device sizes, as in ip/sitar_core.sp
 EMITTERS = 4                  # npn13G2 Nx of every core device
-Q1_HALVES = 2                 # separate instances per input device
+Q1_HALF = EMITTERS // 2       # emitters in each half of Q1P and Q1N
 CH_UNITS = 4                  # unit capacitors per hold node
 CH_UNIT = 5.35                # um, four units give the 175 fF of one 10.75 um plate
 CED = 3.37                    # um
@@ -27,7 +26,8 @@ C_Y, B_Y = 1.14, -1.13        # collector and base strip centres, emitter at 0
 ROW_Y = {name: index * PITCH_Y for index, name in enumerate(["Q3", "QC", "QD", "Q5", "Q4"])}
 Q1_Y = -14.0
 INP_Y, TPP_Y = -18.4, -20.6   # input and tail lines below the pair, kept apart
-TIE_X = 23.2                  # outer ring of the sampler block
+TIE_X = EMITTERS * PITCH_X    # outer ring of the sampler block
+COLUMN_X = TIE_X + 1.8        # inner edge of the resistor columns
 HP_Y, HN_Y = 29.3, 30.7       # hold lines under the C_H array
 CH_Y = 32.7                   # bottom edge of the MIM units
 
@@ -168,10 +168,10 @@ class Core:
 
     def input_pair(self):
         y = Q1_Y
-        cells = [(i + 0.5) * PITCH_X for i in range(5)]
-        inner = [x for x in cells[:Q1_HALVES]]
-        outer = [x for x in cells[Q1_HALVES:2 * Q1_HALVES]]
-        dummy = cells[2 * Q1_HALVES]
+        cells = [(i + 0.5) * PITCH_X for i in range(2 * Q1_HALF + 1)]
+        inner = cells[:Q1_HALF]
+        outer = cells[Q1_HALF:2 * Q1_HALF]
+        dummy = cells[-1]
 
         # ABBA: Q1N halves in the middle, Q1P halves outside
         self.cells([-x for x in inner] + inner, y)
@@ -233,22 +233,21 @@ class Core:
 
     def load_resistors(self):
         # R_C in the channel: X below, VCC above
-        y = -7.0
-        for side, net in ((-1, "XP"), (1, "XN")):
-            x = -12.0 if side < 0 else 4.0
-            low, high = self.resistor(RC, db.DTrans(x, y))
+        riser = COLUMN_X + 4.0
+        for side in (-1, 1):
+            low, high = self.resistor(RC, db.DTrans(side * 8.0 - RC[0] / 2, -7.0))
             self.via(side * 6.0, low.y, 1, 3)
             for dx in (-3.0, -1.0, 1.0, 3.0):
                 self.via(high.x + dx, high.y, 1, 2)
         self.hline("m2", high.y, -11.8, 11.8)
         self.vline("m3", -6.0, Q1_Y + C_Y, low.y)
         self.via(-6.0, -8.0, 3, 4)
-        self.hline("m4", -8.0, -29.0, -6.0)
+        self.hline("m4", -8.0, -riser, -6.0)
         self.vline("m3", 6.0, -9.6, low.y)
         self.via(6.0, -9.6, 3, 4)
-        self.hline("m4", -9.6, -17.0, 29.0)
-        self.via(-29.0, -8.0, 3, 4)
-        self.via(29.0, -9.6, 3, 4)
+        self.hline("m4", -9.6, -17.0, riser)
+        self.via(-riser, -8.0, 3, 4)
+        self.via(riser, -9.6, 3, 4)
         return high.y
 
     def sampler_rows(self):
@@ -274,7 +273,7 @@ class Core:
             self.vline("m3", side * 12.0, ROW_Y["Q3"] + C_Y, ROW_Y["QC"])
 
             # B: cascode collector, C_FF emitter and follower base, at the outer end
-            x = side * 20.9
+            x = side * (TIE_X - 2.3)
             self.via(x, ROW_Y["QC"] + C_Y, 1, 3, pad=1)
             self.via(x, ROW_Y["QD"], 2, 3)
             self.via(x, ROW_Y["Q5"] + B_Y, 1, 3, pad=-1)
@@ -308,8 +307,8 @@ class Core:
 
     def outer_columns(self):
         """Emitter resistors and R_B beside the sampler rows, mirrored."""
-        for side, ts, x_net in ((-1, "TSP", "XP"), (1, "TSN", "XN")):
-            inner = side * 25.0
+        for side, ts in ((-1, "TSP"), (1, "TSN")):
+            inner = side * COLUMN_X
             rot = db.DTrans.R90 if side < 0 else db.DTrans.R270
             heads = {}
             for name, size, yc in (("RE3", RE, ROW_Y["Q3"]), ("RB", RB, ROW_Y["QD"]), ("RE4", RE, 24.0)):
@@ -322,11 +321,11 @@ class Core:
             # emitters and B on Metal2, straight out of the rows
             for name, y in (("RE3", ROW_Y["Q3"]), ("RB", ROW_Y["QD"]), ("RE4", ROW_Y["Q4"])):
                 head = heads[name][0]
-                self.hline("m2", y, side * 21.0, head.x, width=0.4)
+                self.hline("m2", y, side * (TIE_X - 2.2), head.x, width=0.4)
                 self.via(head.x, y, 1, 2)
 
             # tail line joining the emitter resistors
-            ts_x = side * 28.0
+            ts_x = side * (COLUMN_X + 3.0)
             for name in ("RE3", "RE4"):
                 far = heads[name][1]
                 self.hline("m1", far.y, far.x, ts_x)
@@ -336,7 +335,7 @@ class Core:
 
             # X riser to R_B
             far = heads["RB"][1]
-            x = side * 29.0
+            x = side * (COLUMN_X + 4.0)
             self.hline("m1", far.y, far.x, x)
             self.via(x, far.y, 1, 3)
             self.vline("m3", x, -8.0 if side < 0 else -9.6, far.y)
