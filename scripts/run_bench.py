@@ -13,6 +13,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("decks", nargs="+")
     parser.add_argument("--post", help="measurement script run on the results")
+    parser.add_argument("--include", action="append", default=[],
+                        help="schematic of a block that the run's cells leave out")
     options = parser.parse_args()
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
@@ -21,7 +23,8 @@ def main():
         for deck in options.decks:
             with open(deck) as handle:
                 title, body = handle.read().split("\n", 1)
-            text = f"{title}\n.include {{header}}\n.include {cells}\n{body}"
+            extra = "".join(f".include {os.path.abspath(path)}\n" for path in options.include)
+            text = f"{title}\n.include {{header}}\n.include {cells}\n{extra}{body}"
             name = os.path.splitext(os.path.basename(deck))[0]
             runs.append((name,) + run_with_fallback(folder, name, text, header))
     except (measure.MeasureError, OSError, ValueError) as error:
