@@ -77,7 +77,10 @@ def flatten_hbts(subcircuits, top, instance, connections):
         if model in HBT_MODELS:
             if len(nodes) < 3:
                 raise MeasureError(f"{path}: HBT with fewer than three nodes")
-            devices.append((f"q.{path}.q{model}", node(nodes[0]), node(nodes[1]), node(nodes[2])))
+            terminals = [node(n) for n in nodes[:3]]
+            # a layout dummy with every terminal on one net carries nothing to record
+            if len(set(terminals)) > 1:
+                devices.append((f"q.{path}.q{model}", *terminals))
         elif model in subcircuits:
             devices.extend(flatten_hbts(subcircuits, model, path, [node(n) for n in nodes]))
     return devices

@@ -224,6 +224,13 @@ def test_macro_hbts_flattened_names():
     ]
 
 
+def test_macro_hbts_skip_shorted_dummies_only():
+    text = (".subckt sitar vcc vee\nXD vee vee vee vee npn13g2 nx=2\n"
+            "XQ vcc vcc vee vee npn13G2\n.ends\n")
+    devices = netlist.bench_hbts([text], connections=["vcc", "0"])
+    assert devices == [("q.xdut.xq.qnpn13g2", "vcc", "vcc", "0")]
+
+
 def test_macro_hbts_port_count_mismatch_fails():
     text = ".subckt leaf a b\nXQ a b 0 0 npn13G2\n.ends\n.subckt sitar vcc\nX1 vcc leaf\n.ends\n"
     with pytest.raises(measure.MeasureError):
