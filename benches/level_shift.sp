@@ -15,26 +15,26 @@ Rbias ensrc_b en_b 50
 Vclk ensrc_c 0 pwl(0 0 15n 0 15.1n {vdig} 30n {vdig} 30.1n 0)
 Rclk ensrc_c en_c 50
 
-* tails return straight to VCC
-Xbias iref en_b en_c puh puc vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc vddl 0 sitar_bias
+* tails and hold nodes return straight to VCC
+Xbias iref en_b en_c puc vcc vcc casb vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc vddl 0 sitar_bias
 
 .control
 tran 10p 50n
 meas tran vcc_dc find v(vcc) at=1n
 meas tran vdl_dc find v(vddl) at=1n
-meas tran puh_on find v(puh) at=14n
+meas tran puh_on find v(xbias.puh_b) at=14n
 meas tran puc_on find v(puc) at=29n
 meas tran puc_off find v(puc) at=39n
-meas tran puh_off find v(puh) at=49n
+meas tran puh_off find v(xbias.puh_b) at=49n
 let flip = (puh_on gt 0.9*vcc_dc) and (puc_on gt 0.9*vcc_dc) and (puc_off lt 0.1*vcc_dc) and (puh_off lt 0.1*vcc_dc)
 let delay = 99
 if flip gt 0.5
   let in_mid = vdl_dc/2
   let out_mid = vcc_dc/2
-  meas tran d_bias_on trig v(en_b) val=$&in_mid rise=1 targ v(puh) val=$&out_mid rise=1
+  meas tran d_bias_on trig v(en_b) val=$&in_mid rise=1 targ v(xbias.puh_b) val=$&out_mid rise=1
   meas tran d_clk_on trig v(en_c) val=$&in_mid rise=1 targ v(puc) val=$&out_mid rise=1
   meas tran d_clk_off trig v(en_c) val=$&in_mid fall=1 targ v(puc) val=$&out_mid fall=1
-  meas tran d_bias_off trig v(en_b) val=$&in_mid fall=1 targ v(puh) val=$&out_mid fall=1
+  meas tran d_bias_off trig v(en_b) val=$&in_mid fall=1 targ v(xbias.puh_b) val=$&out_mid fall=1
   let delay = d_bias_on
   if d_clk_on gt delay
     let delay = d_clk_on

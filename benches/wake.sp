@@ -9,6 +9,11 @@ SITAR wake bench: {title}
 .include {root}/benches/lib/fixture.sp
 .param vcm={{vdd-0.3}}
 
+* With reltol=1e-4 the time step collapses where the switch and tail HBTs pass
+* through zero current as the enables change (self-heating), so these runs use
+* the simulator's default of 1e-3.
+.option reltol=1e-3
+
 * supplies
 VCC vcc 0 {{vdd}}
 VCCB vccb 0 {{vdd}}
