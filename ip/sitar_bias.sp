@@ -118,26 +118,52 @@ XQn NE NE VEE VEE npn13G2 Nx=1 $ smallest device, Vbe copy
 * in power-down. Floating up to VG, the mirrors would start at 1.6 V Vce.
 
 * input pair tails
+* Each tail is four mirror instances, because the kit draws one area factor per
+* instance and a tail difference shows up as offset across R_ED.
 * The input pair's cascodes run at three times the density of the others. Their
 * drains sit on the degenerated emitters, so 240 um would put 100 fF in parallel
 * with C_ED and pull the zero down to 17 GHz. The mirrors keep 0.25 V at ss_cold.
 XMtpp TPP VG Ctpp VEE sg13_hv_nmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83u $ narrow: its drain loads the degenerated emitters
-XQtpp Ctpp BL Etpp VEE npn13G2 Nx=10 m=2 $ 0.2 mA per emitter
-XRtpp Etpp VEE VEE rppd w=2u l=9u b=0 m=48 $ 12 units per mA, about 0.1 V
+XQtpp1 Ctpp BL Etpp1 VEE npn13G2 Nx=5 $ four separate draws, 0.2 mA per emitter
+XQtpp2 Ctpp BL Etpp2 VEE npn13G2 Nx=5
+XQtpp3 Ctpp BL Etpp3 VEE npn13G2 Nx=5
+XQtpp4 Ctpp BL Etpp4 VEE npn13G2 Nx=5
+XRtpp1 Etpp1 VEE VEE rppd w=2u l=9u b=0 m=12 $ 12 units per mA, about 0.1 V
+XRtpp2 Etpp2 VEE VEE rppd w=2u l=9u b=0 m=12
+XRtpp3 Etpp3 VEE VEE rppd w=2u l=9u b=0 m=12
+XRtpp4 Etpp4 VEE VEE rppd w=2u l=9u b=0 m=12
 XMktpp VEE VK Ctpp Ctpp sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ clamp only, off in run
 XMtpn TPN VG Ctpn VEE sg13_hv_nmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83u $ narrow: its drain loads the degenerated emitters
-XQtpn Ctpn BL Etpn VEE npn13G2 Nx=10 m=2 $ 0.2 mA per emitter
-XRtpn Etpn VEE VEE rppd w=2u l=9u b=0 m=48 $ 12 units per mA, about 0.1 V
+XQtpn1 Ctpn BL Etpn1 VEE npn13G2 Nx=5 $ four separate draws, 0.2 mA per emitter
+XQtpn2 Ctpn BL Etpn2 VEE npn13G2 Nx=5
+XQtpn3 Ctpn BL Etpn3 VEE npn13G2 Nx=5
+XQtpn4 Ctpn BL Etpn4 VEE npn13G2 Nx=5
+XRtpn1 Etpn1 VEE VEE rppd w=2u l=9u b=0 m=12 $ 12 units per mA, about 0.1 V
+XRtpn2 Etpn2 VEE VEE rppd w=2u l=9u b=0 m=12
+XRtpn3 Etpn3 VEE VEE rppd w=2u l=9u b=0 m=12
+XRtpn4 Etpn4 VEE VEE rppd w=2u l=9u b=0 m=12
 XMktpn VEE VK Ctpn Ctpn sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ clamp only, off in run
 
 * sampler tails
 XMtsp TSP VG Ctsp VEE sg13_hv_nmos w=300u l=0.45u ng=10 as=66p ad=57p ps=364.4u pd=303.8u $ wider for the 0.85 V node
-XQtsp Ctsp BL Etsp VEE npn13G2 Nx=10 m=2 $ 0.2 mA per emitter
-XRtsp Etsp VEE VEE rppd w=2u l=9u b=0 m=48 $ 12 units per mA, about 0.1 V
+XQtsp1 Ctsp BL Etsp1 VEE npn13G2 Nx=5 $ four separate draws, 0.2 mA per emitter
+XQtsp2 Ctsp BL Etsp2 VEE npn13G2 Nx=5
+XQtsp3 Ctsp BL Etsp3 VEE npn13G2 Nx=5
+XQtsp4 Ctsp BL Etsp4 VEE npn13G2 Nx=5
+XRtsp1 Etsp1 VEE VEE rppd w=2u l=9u b=0 m=12 $ 12 units per mA, about 0.1 V
+XRtsp2 Etsp2 VEE VEE rppd w=2u l=9u b=0 m=12
+XRtsp3 Etsp3 VEE VEE rppd w=2u l=9u b=0 m=12
+XRtsp4 Etsp4 VEE VEE rppd w=2u l=9u b=0 m=12
 XMktsp VEE VK Ctsp Ctsp sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ clamp only, off in run
 XMtsn TSN VG Ctsn VEE sg13_hv_nmos w=300u l=0.45u ng=10 as=66p ad=57p ps=364.4u pd=303.8u $ wider for the 0.85 V node
-XQtsn Ctsn BL Etsn VEE npn13G2 Nx=10 m=2 $ 0.2 mA per emitter
-XRtsn Etsn VEE VEE rppd w=2u l=9u b=0 m=48 $ 12 units per mA, about 0.1 V
+XQtsn1 Ctsn BL Etsn1 VEE npn13G2 Nx=5 $ four separate draws, 0.2 mA per emitter
+XQtsn2 Ctsn BL Etsn2 VEE npn13G2 Nx=5
+XQtsn3 Ctsn BL Etsn3 VEE npn13G2 Nx=5
+XQtsn4 Ctsn BL Etsn4 VEE npn13G2 Nx=5
+XRtsn1 Etsn1 VEE VEE rppd w=2u l=9u b=0 m=12 $ 12 units per mA, about 0.1 V
+XRtsn2 Etsn2 VEE VEE rppd w=2u l=9u b=0 m=12
+XRtsn3 Etsn3 VEE VEE rppd w=2u l=9u b=0 m=12
+XRtsn4 Etsn4 VEE VEE rppd w=2u l=9u b=0 m=12
 XMktsn VEE VK Ctsn Ctsn sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ clamp only, off in run
 
 * output buffer tails
