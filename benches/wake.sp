@@ -11,8 +11,10 @@ SITAR wake bench: {title}
 
 * With reltol=1e-4 the time step collapses where the switch and tail HBTs pass
 * through zero current as the enables change (self-heating), so these runs use
-* the simulator's default of 1e-3.
-.option reltol=1e-3
+* the simulator's default of 1e-3. Gear integration still stalled on the
+* saturated track switch while the clock is parked, at tt and ff_hot, where
+* the trapezoidal rule goes on.
+.option reltol=1e-3 method=trap
 
 * supplies
 VCC vcc 0 {{vdd}}

@@ -1,13 +1,16 @@
 Design notes
 ============
 
-Each note is a failure met while the first transistor cut was built, with its
-cause and the fix. Every figure comes from a schematic run at the corner
-named. Figures of the whole macro come from its benches, run with
-``signoff sim`` or in the full ``signoff run``; the last full run's figures are
-in the README. Figures of a single block (input stage, output buffer, bias
-block, comparator) come from that block's own first-cut runs with ideal tails
-and clocks, which are not kept in the repository and are not repeated by CI.
+Each note is a failure met while the macro was built, with its cause and the
+fix. The first notes come from the first transistor cut, the later ones from
+the second cut, which closed the corners on the circuit's own operating points
+and drew the core. Figures of the whole macro come from its benches, run with
+``signoff sim`` or in the full ``signoff run``, and each note says whether the
+core was schematic or extracted; the last full run's figures are in the
+README. Figures of a single block (input stage, output buffer, bias block,
+comparator) come from that block's own runs with ideal tails and clocks, or
+from scratch copies of the benches with one change, which are not kept in the
+repository and are not repeated by CI.
 
 Tail cascodes on the degenerated emitters
 -----------------------------------------
@@ -29,42 +32,38 @@ Vce at ss_cold with the narrower cascodes.
 Operating point of the whole macro
 ----------------------------------
 
-Newton with ngspice's default sparse solver failed on the whole macro at ff_hot
-and in 4 to 7 of 10 mismatch samples at tt, after gmin and source stepping.
-The blocks converge alone, and the failure moved between samples and corners
-with unrelated changes, so no single device was at fault. Replacing the bias
-block by ideal sinks made every point converge, and removing any one of its
-power-down clamps, its precharge chain or its tails did the same for one
-sample, so the reference loop together with its high-impedance keepers is the
-likely cause. Every simulation now runs with the KLU solver, which converges
-at every corner for the plain benches.
+In the first cut, Newton failed on the whole macro at ff_hot and in 4 to 7 of
+10 mismatch samples at tt, and the benches started such runs from the node
+voltages of another corner or of the sample without mismatch. Those figures
+were not the corner's own, and that start code is gone. The second cut solves
+every operating point itself. Scratch decks that only solve the operating
+point, at the four corners and in the 10 samples, in track, hold, power-down
+and static states (56 points), found four causes.
 
-Mismatch samples still fail in part, so the sfdr, dc, pd and wake benches are
-command benches that fall back to a nearby start. The run's own operating
-point is tried first. If it fails, the same netlist is solved without mismatch
-(or, failing that, at typical process and 27 C) and its inner node voltages
-are given as ``.ic``. They hold the nodes for the run's operating point and
-are released when the transient starts, and every measurement window starts
-at least 1.5 ns later. A bench's output says when a run started this way.
-``uic`` from the same voltages stalls at the first time step, so it is not
-used.
+- The bench comparator's strobe device carried a few nA while the strobe was
+  low. With it in the netlist, gmin stepping failed in about half of the
+  samples. With it removed as a diagnostic, 55 of 56 points converged. The
+  strobe pair is now hv NMOS, so no HBT of the comparator is ever cut off
+  (it also mends the comparator's 1.5 V rule, below).
+- NREF, the reference loop's high-impedance node, had no DC path of its own.
+  A 500 kohm leak to the precharge level NK, which sits within 30 mV of it,
+  raised the share of converged points from 18 to 26 of 28 in one test set.
+- KLU met near-singular pivots on the inner nodes of MOS switches that carry
+  no current, such as the driver of the H pull-up gates. The dc bench's
+  second sweep point then failed from a converged first point in 5 of 10
+  samples. The default sparse solver converges in all of them.
+- The dc bench's behavioural input sources failed the operating point in 7 of
+  10 samples where plain sources converged. Linear controlled sources now
+  split the differential input.
 
-Three simulator traps were met on the way. An ``.ic`` or ``.nodeset`` on a
-node that only OSDI resistors touch (the comparator's input tail) stops the
-run with "out of memory", so that node carries a wire capacitor. The XSPICE
-bridges and the co-simulated sequencer stop the operating point from
-converging where the plain netlist converges, so the wake bench's start run
-replaces them by sources at their time-zero levels. And an ``.ic`` list in a
-run with XSPICE parts does work once no such resistor-only node is in it.
-
-The wake bench's operating point in power-down did not converge at tt and
-ff_hot with the sequencer attached, while the running macro did at tt. The
-bench therefore holds both enables high until 1 ns, and the macro then spends
-19.5 ns in power-down before bias_en. Its clock starts in track, because the
-static hold state at time zero (review R1) put the follower at 1.58 V for the
-first 30 ps at ss_cold. At ff_hot neither the running nor the powered-down
-operating point converges with the wake bench's netlist, so wake and vce_max
-are not measured there (listed as pending).
+A single npn13G2 with self-heating fails plain Newton above about 75 C (its
+thermal node receives NaN in the first iteration), so every hot operating
+point rests on gmin stepping, which ngspice runs by itself. A zero
+``.nodeset`` on the thermal nodes removes the NaN but did not change which
+points converged, so it is not used. A transient operating point (ngspice's
+``optran`` with a supply ramp) converged in more samples but left the bias
+line at 0.60 V instead of 0.91 V and still drifting in two of them, so it is
+not used either.
 
 Time step at power-down entry
 -----------------------------
@@ -159,14 +158,14 @@ Track bandwidth from a step
 ---------------------------
 
 The ac bench first took the bandwidth from an AC analysis with the clock held
-in track. An AC analysis needs the DC operating point, which failed at three
-of the four corners once the clock buffer's release network was added. The
-bench now applies a 10 mV differential step from the 50 ohm source at 3 ns,
-with the clock held in track, and divides the spectra of the differentiated
-output and source. A line fitted over the nanosecond before the step removes
-any drift left from a nearby start. In ``signoff sim`` runs of the ac bench
-before and after the change, the step gave 32.96 GHz where the AC analysis
-gave 33.22 GHz at tt, and 35.14 against 35.23 GHz at ff_hot.
+in track. That analysis needs a DC operating point, which failed at three of
+the four corners in the first cut, so the bench applies a 10 mV differential
+step from the 50 ohm source with the clock held in track and divides the
+spectra of the differentiated output and source. In ``signoff sim`` runs of
+the first cut, the step gave 32.96 GHz where the AC analysis gave 33.22 GHz at
+tt, and 35.14 against 35.23 GHz at ff_hot. Now that every operating point
+converges, the step stays, because it needs no second analysis: one deck runs
+the step and then, after ``alterparam``, the hold transient for feedthrough.
 
 Output follower at power-down entry (open)
 ------------------------------------------
