@@ -72,7 +72,12 @@ With ``reltol=1e-4`` the transient stalled ("timestep too small") at the
 moment the switch and tail HBTs reach zero current after both enables fall.
 The kit's HBT model carries self-heating, which is known to stall at zero
 current. The wake bench, which passes through power-down twice, therefore
-uses the simulator's default ``reltol=1e-3``.
+uses the simulator's default ``reltol=1e-3``. In the second cut the wake runs
+start from power-down and spend 10 ns in the bias-on state, where both switch
+bases are parked at VCC and the track switch Q4 saturates. Gear integration
+stalled there on Q4 at tt (26.9 ns) and ff_hot (54 ns), and neither a weaker
+pull-up nor a 300 ohm resistor in series with it helped. The trapezoidal rule
+goes on at every corner, so the wake deck uses it.
 
 Comparator input current
 ------------------------
@@ -167,16 +172,138 @@ tt, and 35.14 against 35.23 GHz at ff_hot. Now that every operating point
 converges, the step stays, because it needs no second analysis: one deck runs
 the step and then, after ``alterparam``, the hold transient for feedthrough.
 
-Output follower at power-down entry (open)
-------------------------------------------
+Output follower at power-down entry
+-----------------------------------
 
 The wake bench ends with a reset from run, which drops both enables at once.
-About 2.7 ns later, when the tails shut off, the output buffer's followers Q8
-carry 3.9 mA (twice their run current) at 1.51 V of Vce at tt, against the
-1.5 V limit; in the last full run ff_hot reads 1.49 V, ss_cold 1.47 V and
-ss_hot 1.33 V. One attempt was
-recorded: an RC delay of about 2 ns on the gates of the H pull-ups, so that H
-is lifted only after the tails are off. It left the figure unchanged to four
-digits, so the lift of H is not the cause, and the change was not kept. The
-likely cause is the order in which the output pair's tails and the replica
-tail that biases its cascode line decay; that is the next thing to try.
+In the first cut, about 2.7 ns later, when the tails shut off, the output
+buffer's followers Q8 carried 3.9 mA (twice their run current) at 1.5135 V of
+Vce at tt, against the 1.5 V limit. The first attempt, an RC delay of about
+2 ns on the gates of the H pull-ups so that H is lifted only after the tails
+are off, left the figure unchanged to four digits and was not kept. The second
+cut's output buffer (next note) builds each Q8 from four Nx=2 instances, which
+lowers the followers' current density and their Vbe step at shutdown. In the
+wake bench's reference run, which ends with both enables falling together,
+the highest Vce is now 1.476 V at tt, 1.463 V at ss_cold, 1.352 V at ss_hot
+and 1.454 V at ff_hot (extracted core, ``signoff sim signoff/sitar.toml
+wake``). The margin is small at tt and is the first thing to watch when the
+buffer or the shutdown order changes.
+
+Output buffer replica share
+---------------------------
+
+The first output buffer split each emitter current between the pair Q6 and
+the replica Q7 by their 2:1 area ratio, with no degeneration between them. The
+kit draws a 10% emitter-area factor per instance, so the split, and with it the
+buffer's gain and offset, moved with every draw: offset sigma 37 to 45 mV and
+dc gain from 0.72 to 1.08 over the 10 samples. Q6 and Q7 now have emitter
+resistors of their own (100 and 200 ohm, 0.2 V each) at equal emitter density,
+so a resistor ratio sets the one-third replica share. R_deg fell from 165 to
+25 ohm, because the emitter resistors carry most of the degeneration, and
+capacitors across them (80 and 40 fF, equal time constants) restore the
+peaking that the old tail-drain zero gave. Without them the bandwidth fell to
+19.5 GHz. Q6 is two Nx=2 instances and Q7 two Nx=1 instances per side, and
+Q8 four Nx=2 instances per side, which halves its thermal resistance (1.52
+instead of 3.26 K/mW) for the signal-dependent heating at wake-up.
+
+Offset contributors
+-------------------
+
+The offset was split by device group in scratch copies of the dc bench in
+which only one group keeps its mismatch draw (a copy of the kit's subcircuit
+that takes the draw but does not use it, so every other instance keeps the
+draw it has in the full run). Schematic core, 10 samples at tt, after the
+output buffer change and before the tails were split:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Offset sigma (mV)
+   * - all mismatch
+     - 12.3
+   * - input pair Q1
+     - 8.4
+   * - output buffer HBTs
+     - 7.7
+   * - input pair tails
+     - 6.4
+   * - samplers (Q5, Q4, Q3, cascodes, C_FF devices)
+     - 5.7
+   * - sampler tails
+     - 2.5
+   * - output buffer tails
+     - 1.8
+   * - output buffer resistors
+     - 1.6
+   * - core resistors
+     - 1.2
+   * - other resistors, MOS, comparator, clock buffer, bias reference
+     - 0.1 or less
+
+Those runs left out samples that then still started from another operating
+point, so the groups do not add up exactly. The input pair and sampler tails
+are now four mirror instances each, which halves their share. Q1 cannot gain
+the same way in simulation, because the extraction merges its drawn ABBA
+halves into one device with one draw. In the last dc run (extracted core, all
+10 samples on their own operating points) the offset sigma is 18.6 mV, from
+-34.0 to 27.4 mV, against the target of 10 mV, and the gain sigma is 1.7%
+(0.822 to 0.868), inside its 2% target. The next steps for the offset are more
+Q6 and Q7 instances and a larger emitter area in the samplers.
+
+Held plateau in a mismatch sample
+---------------------------------
+
+The held SINAD fell to 34.3 dB in one sample while it was 43.6 dB nominal. Each
+of the two reads alone gave 45 dB there, but the second read sat 3.1 mV below
+the first in every window: the held plateau runs from about 20 to 55 ps after
+the pins enter hold, and the read at 62 ps met the next track edge, which comes
+about 5 ps earlier in that sample. The reads are now at 40 and 55 ps, which
+gives 41.7 dB in that sample and moves the nominal and the other samples by
+less than 1 dB.
+
+Bench comparator
+----------------
+
+The comparator pair that loads the output had npn tails, and its input tail
+reached 1.85 V of Vce at ff_hot during wake-up, while the macro output idles
+near VCC - 0.7 V. Its strobe pair also cut off the latch (a few nA), which
+broke the operating point (above). The tails are now hv NMOS mirrors from a
+0.25 mA reference, and the strobe pair is hv NMOS (100 um), which steers about
+90% of the 2 mA latch tail at the 0.3 V strobe swing and never cuts off the
+latch devices. The highest comparator Vce through the wake bench is 1.13 V
+(ss_cold, extracted core).
+
+Drawn core
+----------
+
+- Interleaving the C_H units first left 6.9 fF between HP and HN, mostly from
+  the two Metal4 collecting lines 0.5 um apart. At 1.1 um it is 4.9 fF.
+- Full-height Metal2 bridges between the one-emitter npn13G2 cells loaded the
+  fast nodes. Bridges 0.4 um wide took B from 10.8 to 9.8 fF and H from 23.9
+  to 21.0 fF, and gave 0.5 GHz at every corner.
+- The INP and TPP lines ran 0.9 um apart under the pair (3.0 fF). At 2.2 um
+  it is 1.8 fF.
+- The input row's dummies, with every terminal on VEE, stay in the extracted
+  netlist, and their Vce record broke the wake bench. The HBT records skip a
+  device whose terminals share one net.
+- The first layout had substrate contacts overlapping where ring ties met, and
+  Metal4 and TopMetal1 width and spacing errors at the C_ED tab. DRC is clean.
+
+The same-side B-to-H coupling is 0.91 fF, above the 0.5 fF budget, but it sits
+inside the kit's npn cell, where the base strip runs beside the emitter plate.
+QD's identical cell adds the same amount to the opposite side, so the
+unmatched part is about 0.02 fF, and the feedthrough on the extracted core is
+-45.9 dB at worst (ff_hot).
+
+Settled records
+---------------
+
+The first sfdr bench read its 64-sample record from 2 ns after a static
+operating point, while every HBT was still heating towards its clocked
+dissipation with a time constant near 5 ns. The gain drifted across the
+record and put skirts beside the tone: 50.5 dB of SFDR at tt, set by the
+neighbouring bins. The record now starts at 25 ns and the bench prints the
+bin of the largest spur. At tt the SFDR is 64.6 dB, set by bin 23, which is
+HD3 of the 29-cycle tone (schematic core). The wake bench's settled reference
+is read from 25 ns of clocked running as well.

@@ -152,3 +152,149 @@ before the first cut.
        tau0 (1 + k h^2), with k fitted to the sampler's HD3 at high input
        frequency, apart from the static c3.
      - not built yet: listed with the model in signoff/pending
+
+Review of the first transistor cut
+----------------------------------
+
+The first cut was read as netlists and benches, and its CI run was repeated
+and taken apart. F1 to F9 are its findings, and the second cut answers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - 20 of 44 simulations could not solve their own operating point and
+       started from the node voltages of another corner or of the sample
+       without mismatch, so nodes with microsecond time constants kept foreign
+       values.
+     - figures not the corner's own
+     - The bench comparator's strobe pair is hv NMOS, so no HBT is cut off;
+       NREF leaks to its precharge level; the dc bench uses linear sources;
+       the solver is the default sparse one instead of KLU. The wake bench
+       starts from its own corner's power-down operating point, given to the
+       co-simulated run as ``.ic``.
+     - every run of ``signoff run signoff/sitar.toml``: the benches are plain
+       decks (ac, sfdr, dc, stab) or commands with no start of their own
+       (wake, pd), and ngspice's failed operating point is an error
+   * - F2
+     - The wake bench woke the macro after 19.5 ns of power-down from run, and
+       the output reached 1% only 8.4 ns after the clock started (18.45 ns at
+       tt), because the signal path heated up only once clocked.
+     - wake near its limit, not from power-down
+     - The wake bench starts from its own power-down operating point. The
+       signal path's warm-up at clock start stays: see G3.
+     - wake bench, from its own corner's power-down operating point
+   * - F3
+     - Offset sigma 45.4 mV and dc gain from 0.72 to 1.08 over the 10
+       samples, set mostly by the output buffer's undegenerated Q6 to Q7
+       area ratio.
+     - gain and offset spread
+     - The output buffer's replica share is set by emitter resistors at
+       equal density, R_deg is 25 ohm, and the input pair and sampler tails
+       are four mirror instances each. Offset sigma 18.6 mV, gain sigma 1.7%
+       (extracted core).
+     - dc bench over the 10 samples (offset, offset_sigma and the project's
+       gain_sigma and offset target rows); the contributor table in the
+       design notes
+   * - F4
+     - The output follower Q8 reached 1.5135 V at 3.9 mA after a reset from
+       run at tt.
+     - breaks Vce rule
+     - Q8 is four Nx=2 instances per side. Highest Vce at the reset 1.476 V
+       (tt).
+     - wake bench (its reference run ends with both enables falling together)
+   * - F5
+     - The bench comparator's input tail reached 1.85 V at ff_hot during
+       wake-up.
+     - load not credible
+     - hv NMOS tails and strobe pair in the comparator; highest comparator
+       Vce 1.13 V.
+     - wake bench, cmp_vce_max_v (project row comparator_vce)
+   * - F6
+     - A design note said that wake and vce_max were not measured at ff_hot.
+     - stale document
+     - The note was removed; the design notes follow the runs.
+     - design notes
+   * - F7
+     - The only transistor SFDR figure is at 4.53 GHz.
+     - datasheet gap
+     - SFDR against frequency beside the model, a recorded make target.
+     - not built yet: comes with the model (signoff/pending)
+   * - F8
+     - 90 lines of fallback start code, and the wake deck in a Python string.
+     - hides F1
+     - The fallback code is gone, and the wake deck is benches/wake.sp, which
+       scripts/wake_bench.py fills in.
+     - the benches themselves
+   * - F9
+     - The SFDR record started 2 ns after a static operating point while every
+       HBT was still heating, so drift set the SFDR (50.5 dB at tt).
+     - SFDR read low, and not the circuit's
+     - The sfdr record starts 25 ns into the run and the bench prints the
+       bin of the largest spur (sfdr_spur_bin). The wake reference is read
+       from 25 ns too.
+     - sfdr bench (function, sfdr, sfdr_mismatch), wake bench
+
+Review of the remaining steps
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Once the benches simulate the extracted core, a slip written only into
+       ip/sitar_core.sp never reaches the simulated netlist, and the planned
+       R_ED slip removed the pair's DC path.
+     - faults uncaught
+     - A core slip patches both ip/sitar_core.sp and layout/sitar_core.py.
+       Circuit 2 is R_ED at a tenth of its value.
+     - fault cff_same_side (feedthrough, in signoff/sitar_core.toml); circuit
+       2 comes with the model (signoff/pending)
+   * - G2
+     - Fitting c3 on the input pair alone leaves out the output buffer's
+       third-order share, and fitting k at 29/64 makes the agreement hold by
+       construction.
+     - model agreement unproven
+     - c3 from the whole track path with the comparator pair, k from a
+       23/64 tone.
+     - not built yet: the model bench (signoff/pending)
+   * - G3
+     - With 75 mV at the pins the Q8 pair's dissipation differs by 0.58 mW,
+       about 2.8% of the output, decaying over 5 ns after the clock starts.
+     - wake near its limit
+     - Q8 is four separate instances per side (half the thermal
+       resistance). The bias-on state still parks both switch bases at VCC,
+       which review R4 needs, so Q5 dissipates differently from the clocked
+       state; wake reaches 14.7 to 17.7 ns against the 14 ns aim (design
+       notes).
+     - wake bench at every corner
+   * - G4
+     - One mirror instance per tail gives about 2% current error, about 12 mV
+       of offset sigma through R_ED and R_deg, and extraction merges the ABBA
+       halves of Q1 into one draw.
+     - offset target out of reach
+     - Input pair and sampler tails from four mirror instances each, the
+       output buffer without an area-ratio split, and a contributor table.
+       The 10 mV target is not reached (18.6 mV).
+     - dc bench over the 10 samples; contributor table in the design notes
+   * - G5
+     - The recorded runs included ip/ directly, so after the layout step they
+       would simulate a core with neither wire loads nor extraction.
+     - figures mislabelled
+     - The recorded runs are benches of benches/records/records.toml, which
+       gives the core its layout, so ``signoff sim`` extracts it and labels
+       every figure; the make targets build the layout first and fail
+       without it.
+     - ``make crossed``, ``make level-shift``, ``make overrange``
