@@ -36,10 +36,17 @@ sfdr: rtl
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side to keep CI short; each log is printed
+# whole once both have ended.
 check: rtl layout test
 	@for config in $(CONFIGS); do \
+	  signoff run $$config > $(BUILD)/signoff-$$(basename $$config .toml).log 2>&1 & \
+	done; wait
+	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config | tee $(BUILD)/signoff-$$(basename $$config .toml).log; \
+	  cat $(BUILD)/signoff-$$(basename $$config .toml).log; \
+	done
+	@for config in $(CONFIGS); do \
 	  tail -n 1 $(BUILD)/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || exit 1; \
 	done
 

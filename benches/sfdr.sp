@@ -44,7 +44,7 @@ XCMP outp outn stp stn vccb 0 sitar_comparator_pair
 * its clocked dissipation with about 5 ns, so the record starts at 25 ns.
 .control
 save v(outp) v(outn) v(inp) v(inn) v(vcc) v(vddl) v(iref) i(VCC) i(VDDL) i(VIREF)
-tran 0.5p 31.5n 24n 1p
+tran 0.5p 31.5n 24n 2p
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 let pvcc = -v(vcc)*i(VCC)

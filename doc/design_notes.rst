@@ -306,4 +306,49 @@ record and put skirts beside the tone: 50.5 dB of SFDR at tt, set by the
 neighbouring bins. The record now starts at 25 ns and the bench prints the
 bin of the largest spur. At tt the SFDR is 64.6 dB, set by bin 23, which is
 HD3 of the 29-cycle tone (schematic core). The wake bench's settled reference
-is read from 25 ns of clocked running as well.
+is read from 25 ns of clocked running as well. The longer record made the sfdr
+runs the largest part of CI, so their largest time step went from 1 to 2 ps.
+At tt on the extracted core that moved the SFDR from 65.77 to 66.10 dB and
+the held SINAD from 50.83 to 50.58 dB, and cut the run from 4.9 to 3.3 minutes.
+
+Wake from power-down
+--------------------
+
+The wake bench now starts from its own corner's power-down operating point,
+solved without the co-simulated sequencer and given to the wake run as
+``.ic``. The sequencer raises bias_en at 20.5 ns and clk_en 10 ns later, so
+the wake can be no shorter than about 11.5 ns, the clock start plus the
+buffer's delay. On the extracted core it reads 17.7 ns at tt, 14.7 ns at
+ss_cold, 17.3 ns at ss_hot and 15.6 ns at ff_hot, inside the 20 ns limit
+but above the 14 ns aim except at ss_cold.
+
+The slow part is thermal. In scratch copies of the wake bench at tt with the
+schematic core, self-heating off (``selft=0``) on the followers Q5 alone gave
+17.7 ns against 17.6 ns with it on, and on Q8 alone 18.5 ns, while with it off
+on Q1, Q5, Q6 and Q8 together the wake fell to 11.8 ns. No single device
+sets it. In the bias-on state both switch bases are parked at VCC, which keeps
+the track switch from two Vbe while H comes down (review R4), and the
+saturated switches move every signal-path device to another dissipation than
+the clocked one, which a static operating point read puts at +0.3 mW in each
+Q1 and -0.3 mW in each Q6 at tt, among others. A weaker pull-up and a 300 ohm
+resistor in series with it were tried on the parking and left the wake at
+18.6 and 19.1 ns (tt, schematic core), so neither was kept. Parking the
+switch bases at a balanced level once H is down, which would give the signal
+path its clocked dissipation, needs a second release step in the bias block
+and a new check of R4, and is left open.
+
+Crossed corners
+---------------
+
+``make crossed`` runs the ac, dc, stab, pd, level_shift and overrange benches
+on the extracted core at the crossings that the specification's ranges allow
+and the locked corners leave out: slow and cold at 3.6 V, fast and hot at
+3.0 V, fast and cold at 3.6 V, resistors and capacitors fast with slow HBTs and
+MOS and the reverse, and sf at -40 C and fs at 85 C for the MOS switches and
+level shifters. doc/runs/crossed.txt keeps the output and the hash of every
+run's netlist. Every block works at every crossing and no row is missed. The
+closest is the feedthrough at fast and hot at 3.0 V, -39.8 dB against the
+-34 dB limit (the locked corners give -45.9 to -48.0 dB); the track bandwidth
+is 25.1 GHz or more, the power-down current at most 9.1 uA, the helper loop's
+phase margin at least 72.7 degrees, the level shifters flip within 1.32 ns,
+and the highest Vce at twice full scale is 1.41 V (slow and cold at 3.6 V).

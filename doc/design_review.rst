@@ -57,10 +57,9 @@ unless the row says it is a make target.
        and about 1.55 V while switching.
      - breaks Vce rule
      - An npn cascode on Q3 with its base near VCC - 0.4 V.
-     - wake bench (vce_max); ``make overrange`` (twice full scale, clocked),
-       recorded in doc/runs/overrange.txt: the hold switch stays below the
-       output follower Q8, which is the highest at 1.36 V (tt), 1.47 V
-       (ss_cold) and 1.26 V (ff_hot)
+     - wake bench (vce_max); ``make overrange`` (twice full scale, clocked,
+       extracted core), recorded in doc/runs/overrange.txt: the highest
+       conducting Vce is 1.29 V (tt), 1.40 V (ss_cold) and 1.19 V (ff_hot)
    * - R6
      - The replica Q7 runs at 1.6 to 2.15 V, and the comparator's input devices
        at 1.8 to 1.9 V.
@@ -97,7 +96,8 @@ unless the row says it is a make target.
      - blocks wake, uncovered by the corners
      - Ratio-free, current-limited level shifters sized at that point.
      - ``make level-shift``, recorded in doc/runs/level_shift.txt: both
-       shifters flip, worst delay 1.0 ns
+       shifters flip, worst delay 1.02 ns; ``make crossed`` adds sf and fs at
+       both temperature ends
    * - R11
      - A ready count of 1 raises READY together with the clock release.
      - breaks wake into settled tracking

@@ -49,7 +49,9 @@ def main():
                                                   clock=clock_sources(), saves=saves, writes=writes))
         worst = (0.0, "")
         for index, (device, *_nodes) in enumerate(devices):
-            record = measure.read_columns(os.path.join(folder, f"hbt{index}.txt"), 4)
+            path = os.path.join(folder, f"hbt{index}.txt")
+            record = measure.read_columns(path, 4)
+            os.remove(path)
             record = record[record[:, 0] >= VCE_FROM]
             value = measure.worst_vce(record[:, 1], record[:, 3], CONDUCTING)
             if value is not None and value > worst[0]:

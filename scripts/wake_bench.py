@@ -138,7 +138,10 @@ def worst_vce(folder, devices, prefix, start, macro_count):
     """Highest Vce of any conducting HBT from `start` on, for the macro and the comparator."""
     worst = {}
     for index, (device, *_nodes) in enumerate(devices):
-        record = measure.read_columns(os.path.join(folder, f"{prefix}{index}.txt"), 4)
+        path = os.path.join(folder, f"{prefix}{index}.txt")
+        record = measure.read_columns(path, 4)
+        # about 3 MB each, and the fault runs copy the build folder
+        os.remove(path)
         record = record[record[:, 0] >= start]
         value = measure.worst_vce(record[:, 1], record[:, 3], CONDUCTING)
         group = "macro" if index < macro_count else "comparator"

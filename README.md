@@ -50,21 +50,25 @@ The whole macro's DC operating point does not converge at every corner and misma
 | Path | Contents |
 |---|---|
 | ip/ | one hand-written SPICE subcircuit per block, and the top level ip/sitar.sp that connects them |
+| layout/ | the klayout.db script that draws the core (sitar_core) and the script that plots it |
 | rtl/ | the power-up sequencer, sitar_seq.sv |
-| benches/ | ngspice testbenches, the comparator pair that loads the output, and the bench's reference-current mirror |
+| benches/ | ngspice testbenches, the wake deck that its command fills in, the comparator pair that loads the output, and the bench's reference-current mirror |
+| benches/records/ | the configuration of the recorded runs outside the locked corners |
 | scripts/ | measurement scripts (Python with numpy) and the command benches |
-| tests/ | tests of the measurement scripts; inputs written here are in tests/cases/ |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes and recorded runs |
+| tests/ | tests of the measurement scripts; inputs written here are in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | sign-off configurations (the macro and the drawn core), the locked limits and the pending list |
+| doc/ | design review, design notes, recorded runs and figures |
 
 ## Setting up
 
-The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, and Icarus Verilog. `signoff` is the project's sign-off tool: its last line `SIGNOFF PASS` is the only sign-off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, KLayout with its Python module, Magic and Netgen. `signoff` is the project's sign-off tool: its last line `SIGNOFF PASS` is the only sign-off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
 ```
-python3 -m pip install numpy pytest
+python3 -m pip install numpy pytest klayout
 make
 ```
+
+`make` compiles the sequencer and draws the core into build/gds/sitar_core.gds; the GDS is not committed.
 
 ## Running
 
@@ -80,4 +84,4 @@ The test command runs the measurement tests and `signoff run` on every configura
 make check
 ```
 
-`make level-shift` and `make overrange` are recorded runs outside the locked corners. Their output is kept in doc/runs/.
+`make crossed`, `make level-shift` and `make overrange` are recorded runs outside the locked corners, on the extracted core. Their output is kept in doc/runs/ with a hash of the netlist and corner header of every run. `make layout-figure` redraws doc/figures/sitar_core_layout.png from the GDS.
