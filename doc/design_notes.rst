@@ -243,11 +243,13 @@ output buffer change and before the tails were split:
 
 Those runs left out samples that then still started from another operating
 point, so the groups do not add up exactly. The input pair and sampler tails
-are now four mirror instances each, which halves their share. Q1 cannot gain
+are now four mirror instances each, which halves their share, and the output
+pair's tails three each. The replica tail TOR and the clock buffer's tails
+stay single instances, because no signal difference rests on them. Q1 cannot gain
 the same way in simulation, because the extraction merges its drawn ABBA
 halves into one device with one draw. In the last dc run (extracted core, all
 10 samples on their own operating points) the offset sigma is 18.6 mV, from
--34.0 to 27.4 mV, against the target of 10 mV, and the gain sigma is 1.7%
+-32.1 to 27.3 mV, against the target of 10 mV, and the gain sigma is 1.7%
 (0.822 to 0.868), inside its 2% target. The next steps for the offset are more
 Q6 and Q7 instances and a larger emitter area in the samplers.
 

@@ -196,8 +196,8 @@ and taken apart. F1 to F9 are its findings, and the second cut answers each.
        area ratio.
      - gain and offset spread
      - The output buffer's replica share is set by emitter resistors at
-       equal density, R_deg is 25 ohm, and the input pair and sampler tails
-       are four mirror instances each. Offset sigma 18.6 mV, gain sigma 1.7%
+       equal density, R_deg is 25 ohm, the input pair and sampler tails
+       are four mirror instances each and the output pair's tails three. Offset sigma 18.6 mV, gain sigma 1.7%
        (extracted core).
      - dc bench over the 10 samples (offset, offset_sigma and the project's
        gain_sigma and offset target rows); the contributor table in the
@@ -286,7 +286,8 @@ Review of the remaining steps
        halves of Q1 into one draw.
      - offset target out of reach
      - Input pair and sampler tails from four mirror instances each, the
-       output buffer without an area-ratio split, and a contributor table.
+       output pair's from three, the output buffer without an area-ratio
+       split, and a contributor table.
        The 10 mV target is not reached (18.6 mV).
      - dc bench over the 10 samples; contributor table in the design notes
    * - G5
