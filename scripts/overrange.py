@@ -5,7 +5,8 @@ import sys
 
 import sitar_measure as measure
 import sitar_netlist as netlist
-from sitar_spice import bench_includes, clock_sources, environment, hbt_records, macro_texts, run_deck
+from sitar_spice import (bench_includes, clock_sources, conducting_vce, environment, hbt_records,
+                         macro_texts, run_deck)
 
 CONDUCTING = 10e-6
 # the first 1.5 ns leave the static operating point for the clocked state
@@ -47,17 +48,10 @@ def main():
         saves, writes = hbt_records(devices)
         run_deck(folder, "overrange", DECK.format(includes=bench_includes(header, cells),
                                                   clock=clock_sources(), saves=saves, writes=writes))
-        worst = (0.0, "")
-        for index, (device, *_nodes) in enumerate(devices):
-            path = os.path.join(folder, f"hbt{index}.txt")
-            record = measure.read_columns(path, 4)
-            os.remove(path)
-            record = record[record[:, 0] >= VCE_FROM]
-            value = measure.worst_vce(record[:, 1], record[:, 3], CONDUCTING)
-            if value is not None and value > worst[0]:
-                worst = (value, device)
-        if not worst[1]:
+        values = conducting_vce(folder, devices, "hbt", VCE_FROM, CONDUCTING)
+        if not values:
             raise measure.MeasureError("no HBT conducted")
+        worst = max((value, device) for device, value in values.items())
     except (measure.MeasureError, OSError) as error:
         print(f"overrange: {error}", file=sys.stderr)
         return 1

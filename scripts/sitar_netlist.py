@@ -51,12 +51,8 @@ def parse_subcircuits(texts):
     return subcircuits
 
 
-def flatten_hbts(subcircuits, top, instance, connections):
-    """Every HBT below `instance` of subcircuit `top`, as ngspice names it.
-
-    Returns (device, collector, base, emitter) tuples: the device is the name
-    to read as @DEVICE[ic], the nodes are flattened node names.
-    """
+def _expand(subcircuits, top, instance, connections):
+    """The instances of subcircuit `top` and a map from its node names to flattened ones."""
     if top not in subcircuits:
         raise MeasureError(f"no subcircuit {top}")
     ports, instances = subcircuits[top]
@@ -67,10 +63,18 @@ def flatten_hbts(subcircuits, top, instance, connections):
     def node(name):
         if name in mapping:
             return mapping[name]
-        if name in ("0", "gnd"):
-            return "0"
-        return f"{instance}.{name}"
+        return "0" if name in ("0", "gnd") else f"{instance}.{name}"
 
+    return instances, node
+
+
+def flatten_hbts(subcircuits, top, instance, connections):
+    """Every HBT below `instance` of subcircuit `top`, as ngspice names it.
+
+    Returns (device, collector, base, emitter) tuples: the device is the name
+    to read as @DEVICE[ic], the nodes are flattened node names.
+    """
+    instances, node = _expand(subcircuits, top, instance, connections)
     devices = []
     for name, nodes, model in instances:
         path = f"{instance}.{name}"
@@ -88,18 +92,7 @@ def flatten_hbts(subcircuits, top, instance, connections):
 
 def leaf_devices(subcircuits, top, instance, connections):
     """Every device below `instance` that is not one of the given subcircuits, as (model, nodes)."""
-    if top not in subcircuits:
-        raise MeasureError(f"no subcircuit {top}")
-    ports, instances = subcircuits[top]
-    if len(ports) != len(connections):
-        raise MeasureError(f"{instance}: {len(connections)} nodes for {len(ports)} ports of {top}")
-    mapping = dict(zip(ports, connections))
-
-    def node(name):
-        if name in mapping:
-            return mapping[name]
-        return "0" if name in ("0", "gnd") else f"{instance}.{name}"
-
+    instances, node = _expand(subcircuits, top, instance, connections)
     devices = []
     for name, nodes, model in instances:
         if model in subcircuits:

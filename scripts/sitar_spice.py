@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 
+import sitar_measure as measure
 from sitar_measure import MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -98,3 +99,22 @@ def hbt_records(devices, prefix="hbt"):
             if node != "0":
                 saves.append(f"v({node})")
     return " ".join(dict.fromkeys(saves)), "\n".join(writes)
+
+
+def conducting_vce(folder, devices, prefix, start, threshold):
+    """Highest Vce from `start` on of each device that conducted above threshold.
+
+    Reads the records that hbt_records wrote and removes them, because they are
+    about 3 MB each and the fault runs copy the build folder. Returns
+    {device: Vce}, leaving out devices that never conducted.
+    """
+    worst = {}
+    for index, (device, *_nodes) in enumerate(devices):
+        path = os.path.join(folder, f"{prefix}{index}.txt")
+        record = measure.read_columns(path, 4)
+        os.remove(path)
+        record = record[record[:, 0] >= start]
+        value = measure.worst_vce(record[:, 1], record[:, 3], threshold)
+        if value is not None:
+            worst[device] = value
+    return worst

@@ -8,7 +8,8 @@ import numpy as np
 
 import sitar_measure as measure
 import sitar_netlist as netlist
-from sitar_spice import NODE, ROOT, environment, hbt_records, macro_texts, run_deck, run_decks
+from sitar_spice import (NODE, ROOT, conducting_vce, environment, hbt_records, macro_texts,
+                         run_deck, run_decks)
 
 PERIOD = 100e-12
 READS = (40e-12, 55e-12)
@@ -134,19 +135,28 @@ def initial_conditions(path, parents, excluded):
     return "\n".join(lines) + "\n"
 
 
+def thermal_guess(devices):
+    """.nodeset lines that start every HBT's thermal node at no temperature rise.
+
+    In power-down the HBTs dissipate next to nothing, so this is close to the
+    solution. Without it Newton's first guess sent a thermal node to NaN and
+    the power-down point failed at ff_hot.
+    """
+    lines = []
+    for device, *_nodes in devices:
+        path = device.split(".", 1)[1].rsplit(".", 1)[0]
+        lines.append(f".nodeset v({path}.t)=0")
+    return "\n".join(lines) + "\n"
+
+
 def worst_vce(folder, devices, prefix, start, macro_count):
     """Highest Vce of any conducting HBT from `start` on, for the macro and the comparator."""
     worst = {}
+    values = conducting_vce(folder, devices, prefix, start, CONDUCTING)
     for index, (device, *_nodes) in enumerate(devices):
-        path = os.path.join(folder, f"{prefix}{index}.txt")
-        record = measure.read_columns(path, 4)
-        # about 3 MB each, and the fault runs copy the build folder
-        os.remove(path)
-        record = record[record[:, 0] >= start]
-        value = measure.worst_vce(record[:, 1], record[:, 3], CONDUCTING)
         group = "macro" if index < macro_count else "comparator"
-        if value is not None and (group not in worst or value > worst[group][0]):
-            worst[group] = (value, device)
+        if device in values and (group not in worst or values[device] > worst[group][0]):
+            worst[group] = (values[device], device)
     if set(worst) != {"macro", "comparator"}:
         raise measure.MeasureError(f"no HBT conducted in the {prefix} records")
     return worst
@@ -179,8 +189,8 @@ def main():
         # power-down operating point of this corner and sample, without the
         # sequencer, whose bridges stop the solver at time zero
         run_deck(folder, "power_down_op", template.format(
-            title="power-down operating point", enables=POWER_DOWN, control=OPERATING_POINT,
-            **common))
+            title="power-down operating point", enables=POWER_DOWN + thermal_guess(devices),
+            control=OPERATING_POINT, **common))
         with open(os.path.join(folder, "power_down_ic.spice"), "w") as handle:
             handle.write(initial_conditions(os.path.join(folder, "power_down_op.txt"), parents,
                                             resistive))

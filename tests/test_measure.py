@@ -281,3 +281,37 @@ def test_initial_conditions_of_nothing_fail(tmp_path):
     printed.write_text("vcc = 3.3\n")
     with pytest.raises(measure.MeasureError):
         wake_bench.initial_conditions(str(printed), {"xdut"}, set())
+
+
+# worst Vce over HBT records
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_conducting_vce_per_device_after_start(tmp_path, order):
+    import sitar_spice
+    rows = {
+        # time, vce, time, ic: the 1.6 V point is before the start, the 1.7 V one below 10 uA
+        "a": [(0.0, 1.6, 0.0, 1e-3), (1.0, 1.2, 1.0, 1e-3), (2.0, 1.7, 2.0, 1e-6)],
+        "b": [(0.0, 0.5, 0.0, 1e-3), (1.0, 1.4, 1.0, 2e-3), (2.0, 1.3, 2.0, 2e-3)],
+        "off": [(0.0, 2.0, 0.0, 0.0), (1.0, 2.0, 1.0, 0.0), (2.0, 2.0, 2.0, 0.0)],
+    }
+    names = [["a", "b"][order[0]], ["a", "b"][order[1]], "off"]
+    devices = [(name, "c", "b", "e") for name in names]
+    for index, name in enumerate(names):
+        (tmp_path / f"hbt{index}.txt").write_text("".join(" ".join(map(str, row)) + "\n" for row in rows[name]))
+    worst = sitar_spice.conducting_vce(str(tmp_path), devices, "hbt", 0.5, 10e-6)
+    assert worst == {"a": pytest.approx(1.2), "b": pytest.approx(1.4)}
+    assert not list(tmp_path.glob("hbt*.txt"))
+
+
+def test_conducting_vce_missing_record_fails(tmp_path):
+    import sitar_spice
+    with pytest.raises(measure.MeasureError):
+        sitar_spice.conducting_vce(str(tmp_path), [("a", "c", "b", "e")], "hbt", 0.0, 10e-6)
+
+
+def test_thermal_guess_names_each_device_thermal_node():
+    import wake_bench
+    devices = [("q.xdut.xcore.xq4p.qnpn13g2", "xdut.hp", "xdut.ckt", "xdut.xcore.e4p"),
+               ("q.xcmp.xa.xqlp.qnpn13g2", "xcmp.xa.qn", "xcmp.xa.qp", "xcmp.xa.el")]
+    assert wake_bench.thermal_guess(devices) == (".nodeset v(xdut.xcore.xq4p.t)=0\n"
+                                                ".nodeset v(xcmp.xa.xqlp.t)=0\n")
