@@ -37,7 +37,7 @@ def netlists(out):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", choices=sorted(RECORDS))
-    parser.add_argument("--jobs", type=int, default=6)
+    parser.add_argument("--jobs", type=int, default=4)
     options = parser.parse_args()
     benches, corners = RECORDS[options.record]
     out = os.path.join(ROOT, "build", "records", options.record)

@@ -102,6 +102,19 @@ def leaf_devices(subcircuits, top, instance, connections):
     return devices
 
 
+def hbt_paths(subcircuits, top, instance):
+    """Instance path of every HBT below `instance`, layout dummies included."""
+    if top not in subcircuits:
+        raise MeasureError(f"no subcircuit {top}")
+    paths = []
+    for name, _nodes, model in subcircuits[top][1]:
+        if model in HBT_MODELS:
+            paths.append(f"{instance}.{name}")
+        elif model in subcircuits:
+            paths.extend(hbt_paths(subcircuits, model, f"{instance}.{name}"))
+    return paths
+
+
 def resistor_only_nodes(devices, resistors=("rppd", "rhigh", "rsil")):
     """Nodes that only resistors touch."""
     touching = {}

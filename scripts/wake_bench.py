@@ -135,18 +135,15 @@ def initial_conditions(path, parents, excluded):
     return "\n".join(lines) + "\n"
 
 
-def thermal_guess(devices):
-    """.nodeset lines that start every HBT's thermal node at no temperature rise.
+def thermal_guess(paths):
+    """.nodeset lines that start the thermal node of every HBT at the given paths at no rise.
 
     In power-down the HBTs dissipate next to nothing, so this is close to the
     solution. Without it Newton's first guess sent a thermal node to NaN and
-    the power-down point failed at ff_hot.
+    the power-down point failed at ff_hot; the layout dummies, which never
+    carry current, need it as much as the working devices.
     """
-    lines = []
-    for device, *_nodes in devices:
-        path = device.split(".", 1)[1].rsplit(".", 1)[0]
-        lines.append(f".nodeset v({path}.t)=0")
-    return "\n".join(lines) + "\n"
+    return "".join(f".nodeset v({path}.t)=0\n" for path in paths)
 
 
 def worst_vce(folder, devices, prefix, start, macro_count):
@@ -178,6 +175,8 @@ def main():
         subcircuits = netlist.parse_subcircuits(texts)
         parents = (netlist.instance_paths(subcircuits, "sitar", "xdut")
                    | netlist.instance_paths(subcircuits, "sitar_comparator_pair", "xcmp"))
+        hbts = (netlist.hbt_paths(subcircuits, "sitar", "xdut")
+                + netlist.hbt_paths(subcircuits, "sitar_comparator_pair", "xcmp"))
         resistive = netlist.resistor_only_nodes(
             netlist.leaf_devices(subcircuits, "sitar", "xdut", netlist.MACRO_PINS)
             + netlist.leaf_devices(subcircuits, "sitar_comparator_pair", "xcmp", netlist.COMPARATOR_PINS))
@@ -189,7 +188,7 @@ def main():
         # power-down operating point of this corner and sample, without the
         # sequencer, whose bridges stop the solver at time zero
         run_deck(folder, "power_down_op", template.format(
-            title="power-down operating point", enables=POWER_DOWN + thermal_guess(devices),
+            title="power-down operating point", enables=POWER_DOWN + thermal_guess(hbts),
             control=OPERATING_POINT, **common))
         with open(os.path.join(folder, "power_down_ic.spice"), "w") as handle:
             handle.write(initial_conditions(os.path.join(folder, "power_down_op.txt"), parents,

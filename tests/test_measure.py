@@ -309,9 +309,11 @@ def test_conducting_vce_missing_record_fails(tmp_path):
         sitar_spice.conducting_vce(str(tmp_path), [("a", "c", "b", "e")], "hbt", 0.0, 10e-6)
 
 
-def test_thermal_guess_names_each_device_thermal_node():
+def test_thermal_guess_names_every_hbt_dummies_too():
     import wake_bench
-    devices = [("q.xdut.xcore.xq4p.qnpn13g2", "xdut.hp", "xdut.ckt", "xdut.xcore.e4p"),
-               ("q.xcmp.xa.xqlp.qnpn13g2", "xcmp.xa.qn", "xcmp.xa.qp", "xcmp.xa.el")]
-    assert wake_bench.thermal_guess(devices) == (".nodeset v(xdut.xcore.xq4p.t)=0\n"
-                                                ".nodeset v(xcmp.xa.xqlp.t)=0\n")
+    text = (".subckt leaf a b\nXQ a b 0 0 npn13G2\nXD 0 0 0 0 npn13g2 nx=2\nXR a b 0 rppd w=1u l=1u\n.ends\n"
+            ".subckt sitar a b\nX1 a b leaf\n.ends\n")
+    paths = netlist.hbt_paths(netlist.parse_subcircuits([text]), "sitar", "xdut")
+    assert paths == ["xdut.x1.xq", "xdut.x1.xd"]
+    assert wake_bench.thermal_guess(paths) == (".nodeset v(xdut.x1.xq.t)=0\n"
+                                               ".nodeset v(xdut.x1.xd.t)=0\n")
