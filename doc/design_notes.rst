@@ -59,8 +59,12 @@ and static states (56 points), found four causes.
 A single npn13G2 with self-heating fails plain Newton above about 75 C (its
 thermal node receives NaN in the first iteration), so every hot operating
 point rests on gmin stepping, which ngspice runs by itself. A zero
-``.nodeset`` on the thermal nodes removes the NaN but did not change which
-points converged, so it is not used. A transient operating point (ngspice's
+``.nodeset`` on the thermal nodes removes the NaN. In the running states it
+did not change which points converged, so those benches go without it. The
+wake bench's power-down point at ff_hot failed without it once the output
+pair's tails were split, and converges with it. There every HBT, the core's
+zero-current layout dummies included, dissipates next to nothing, so a zero
+rise is the nearby solution that a first guess may be. A transient operating point (ngspice's
 ``optran`` with a supply ramp) converged in more samples but left the bias
 line at 0.60 V instead of 0.91 V and still drifting in two of them, so it is
 not used either.
