@@ -177,8 +177,9 @@ and taken apart. F1 to F9 are its findings, and the second cut answers each.
      - The bench comparator's strobe pair is hv NMOS, so no HBT is cut off;
        NREF leaks to its precharge level; the dc bench uses linear sources;
        the solver is the default sparse one instead of KLU. The wake bench
-       starts from its own corner's power-down operating point, given to the
-       co-simulated run as ``.ic``.
+       starts from its own corner's power-down operating point, solved from
+       a zero thermal rise as first guess and given to the co-simulated run
+       as ``.ic``.
      - every run of ``signoff run signoff/sitar.toml``: the benches are plain
        decks (ac, sfdr, dc, stab) or commands with no start of their own
        (wake, pd), and ngspice's failed operating point is an error
