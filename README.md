@@ -13,37 +13,44 @@ SITAR is a 10 GS/s differential track-and-hold hard macro in IHP SG13G2. It sits
 
 ## Results
 
-The table below is signoff's own summary (spec/table.md) of the last full `signoff run signoff/sitar.toml` (2026-12-20, schematic), copied unchanged. Every figure comes from the schematic, with junction areas and estimated wire loads; the core is not drawn yet, so the rows that name an extracted core are held to the schematic for now. Figures at a corner are the worst over the corners tt, ss_cold, ss_hot and ff_hot, and the mismatch rows cover 10 fixed-seed samples at tt.
+The tables below are signoff's own summaries (spec/table.md) of the last full `signoff run` of both configurations (`.ci/run` on a clean clone of commit 0bd44dc, 2026-12-20, 17 min 36 s on 8 cores), copied unchanged. Every bench of signoff/sitar.toml simulates the drawn core's extraction (signoff's own, from the GDS that layout/sitar_core.py draws) with the other four blocks as schematics, which is why signoff labels the rows "on the schematic". Every run solves its own operating point at its own corner and mismatch sample, and every record that a row reads starts after the macro has settled thermally. Figures at a corner are the worst over tt, ss_cold, ss_hot and ff_hot, and the mismatch rows cover 10 fixed-seed samples at tt.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Tracks and holds: SINAD of the output read twice in every hold window against one fitted sine, typical | at least 30 | 43.575 | dB | tt | 43.575 | 43.575 | met on the schematic |
-| Tracks and holds: SINAD of the output read twice in every hold window against one fitted sine | at least 30 | 41.618 | dB | ss_cold | 41.618 | 43.821 | met on the schematic |
-| Track-mode differential -3 dB bandwidth from the 50 ohm source, core extracted | at least 10 | 23.496 | GHz | ss_hot | 23.496 | 35.137 | met on the schematic |
-| SFDR of the held samples, 300 mVppd 29/64 x 10 GHz tone at 10 GS/s | at least 40 | 48.337 | dB | ff_hot | 48.337 | 52.206 | met on the schematic |
-| SFDR in every fixed-seed mismatch sample at the typical corner | at least 40 | 48.31 | dB | tt sample 6 | 48.31 | 51.088 | met on the schematic |
-| Hold-mode feedthrough at 5 GHz, from a transient held in hold, against the track-mode gain at 5 GHz, core extracted | at most -34 | -45.064 | dB | ff_hot | -47.339 | -45.064 | met on the schematic |
-| From bias enable until the held output stays within 1% of its settled track value, sequencer timing | at most 20 | 18.447 | ns | tt | 11.847 | 18.447 | met on the schematic |
-| Active power from every supply while tracking and holding the tone | at most 180 | 136.31 | mW | tt | 136.31 | 136.31 | met on the schematic |
-| Power-down current into the macro's VCC, VDDL and IREF pins, 85 C and 3.6 V | at most 50 | 12.513 | uA | ff_hot temp=85 vdd=3.6 | 8.8849 | 12.513 | met on the schematic |
+| Tracks and holds: SINAD of the output read twice in every hold window against one fitted sine, typical | at least 30 | 50.577 | dB | tt | 50.577 | 50.577 | met on the schematic |
+| Tracks and holds: SINAD of the output read twice in every hold window against one fitted sine | at least 30 | 40.668 | dB | ss_hot | 40.668 | 50.577 | met on the schematic |
+| Track-mode differential -3 dB bandwidth from the 50 ohm source, core extracted | at least 10 | 22.149 | GHz | ss_hot | 22.149 | 33.98 | met on the schematic |
+| SFDR of the held samples, 300 mVppd 29/64 x 10 GHz tone at 10 GS/s | at least 40 | 61.719 | dB | ff_hot | 61.719 | 74.529 | met on the schematic |
+| SFDR in every fixed-seed mismatch sample at the typical corner | at least 40 | 62.008 | dB | tt sample 9 | 62.008 | 67.633 | met on the schematic |
+| Hold-mode feedthrough at 5 GHz, from a transient held in hold, against the track-mode gain at 5 GHz, core extracted | at most -34 | -45.893 | dB | ff_hot | -48.027 | -45.893 | met on the schematic |
+| From bias enable until the held output stays within 1% of its settled track value, sequencer timing | at most 20 | 17.748 | ns | tt | 14.748 | 17.748 | met on the schematic |
+| Active power from every supply while tracking and holding the tone | at most 180 | 136.23 | mW | tt | 136.23 | 136.23 | met on the schematic |
+| Power-down current into the macro's VCC, VDDL and IREF pins, 85 C and 3.6 V | at most 50 | 11.08 | uA | ss_cold temp=85 vdd=3.6 | 8.8473 | 11.08 | met on the schematic |
 | Model: lowest SFDR over 300 mVppd tones from 0.1 to 4.9 GHz at 10 GS/s, parameters from this corner's block runs | at least 38 |  | dB |  |  |  | not measured |
 | Magnitude of the difference between model and transistor SFDR at the 29/64 x 10 GHz tone, same corner | at most 3 |  | dB |  |  |  | not measured |
-| Highest collector-emitter voltage of any macro HBT above 10 uA, through wake-up, run and power-down entry | at most 1.5 | 1.5135 | V | tt | 1.3339 | 1.5135 | missed on the schematic |
+| Highest collector-emitter voltage of any macro HBT above 10 uA, through wake-up, run and power-down entry | at most 1.5 | 1.476 | V | tt | 1.3781 | 1.476 | met on the schematic |
 | HBT bases with no DC path below 100 kohm to a supply in power-down | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Phase margin of the bias helper loop, the macro's only feedback loop | at least 45 | 71.231 | deg | ff_hot | 71.231 | 74.797 | met on the schematic |
+| Phase margin of the bias helper loop, the macro's only feedback loop | at least 45 | 74.388 | deg | ff_hot | 74.388 | 77.112 | met on the schematic |
 | Failed checks of the sequencer's self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
 | Sequencer outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack of the routed sequencer, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed sequencer, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Router violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
-| Stretch: track-mode bandwidth | at least 14 | 23.496 | GHz | ss_hot | 23.496 | 35.137 | met on the schematic (stretch) |
-| Stretch: SFDR on transistors | at least 45 | 48.337 | dB | ff_hot | 48.337 | 52.206 | met on the schematic (stretch) |
-| Untrimmed input-referred offset, each mismatch sample | no limit | 0.71223 | mV | tt sample 1 | -63.444 | 67.37 | measured on the schematic (stretch) |
-| Mismatch sigma of the untrimmed input-referred offset | no limit | 45.4 | mV | tt, sigma of 10 samples | 45.4 | 45.4 | measured on the schematic (stretch) |
+| Stretch: track-mode bandwidth | at least 14 | 22.149 | GHz | ss_hot | 22.149 | 33.98 | met on the schematic (stretch) |
+| Stretch: SFDR on transistors | at least 45 | 61.719 | dB | ff_hot | 61.719 | 74.529 | met on the schematic (stretch) |
+| Untrimmed input-referred offset, each mismatch sample | no limit | 8.2093 | mV | tt sample 1 | -32.091 | 27.306 | measured on the schematic (stretch) |
+| Mismatch sigma of the untrimmed input-referred offset | no limit | 18.602 | mV | tt, sigma of 10 samples | 18.602 | 18.602 | measured on the schematic (stretch) |
+| Highest collector-emitter voltage of any bench comparator HBT above 10 uA, through wake-up, run and power-down entry | at most 1.5 | 1.1329 | V | ss_cold | 1.0087 | 1.1329 | met on the schematic |
+| Design target for the mismatch sigma of the untrimmed input-referred offset | at most 10 | 18.602 | mV | tt, sigma of 10 samples | 18.602 | 18.602 | missed on the schematic (stretch) |
+| Design target for the relative mismatch sigma of the static gain | at most 0.02 | 0.016638 |  | tt, sigma/mean of 10 samples | 0.016638 | 0.016638 | met on the schematic (stretch) |
 
-The rows of the real-number model, the sequencer's own bench and its flow are not built yet and stand in signoff/pending, with every row that is not met.
+The drawn core's own configuration, signoff/sitar_core.toml, passes DRC and LVS, and holds its feedthrough row on the extraction alone, the other blocks as schematics. Its two planted faults (C_FF wired to its own side in schematic and layout, and one C_FF base drawn to the wrong side in the layout alone) are caught by that row and by LVS.
 
-The whole macro's DC operating point does not converge at every corner and mismatch sample. In that run, 20 of the 44 simulations (the step runs at ss_cold, ss_hot and ff_hot, 7 of 10 dc and 5 of 10 sfdr mismatch samples, sfdr, pd and wake at ff_hot, and wake at ss_cold) were started from a nearby operating point, as the design notes describe, and their output says so.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Hold-mode feedthrough at 5 GHz, from a transient held in hold, against the track-mode gain at 5 GHz, core drawn and extracted, the other blocks as schematic | at most -34 | -45.893 | dB | ff_hot | -48.027 | -45.893 | met |
+
+The rows of the real-number model, the sequencer's own bench and its flow are not built yet and stand in signoff/pending. The offset sigma misses its 10 mV design target (a stretch row, printed and not gating); the design notes give the contributors. Runs outside the locked corners (crossed corners, the level shifters' worst supply pair, twice full scale) are recorded in doc/runs/ and summarised in the design notes.
 
 ## Layout of the repository
 
