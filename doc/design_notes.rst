@@ -206,7 +206,7 @@ so a resistor ratio sets the one-third replica share. R_deg fell from 165 to
 25 ohm, because the emitter resistors carry most of the degeneration, and
 capacitors across them (80 and 40 fF, equal time constants) restore the
 peaking that the old tail-drain zero gave. Without them the bandwidth fell to
-19.5 GHz. Q6 is two Nx=2 instances and Q7 two Nx=1 instances per side, and
+19.5 GHz (scratch ac runs at tt, schematic core). Q6 is two Nx=2 instances and Q7 two Nx=1 instances per side, and
 Q8 four Nx=2 instances per side, which halves its thermal resistance (1.52
 instead of 3.26 K/mW) for the signal-dependent heating at wake-up.
 
@@ -265,8 +265,10 @@ of the two reads alone gave 45 dB there, but the second read sat 3.1 mV below
 the first in every window: the held plateau runs from about 20 to 55 ps after
 the pins enter hold, and the read at 62 ps met the next track edge, which comes
 about 5 ps earlier in that sample. The reads are now at 40 and 55 ps, which
-gives 41.7 dB in that sample and moves the nominal and the other samples by
-less than 1 dB.
+gave 41.7 dB in that sample and moved the nominal and the other samples by
+less than 1 dB (scratch sfdr runs of the 10 samples at tt, schematic core).
+In the last full run the lowest held SINAD of the samples is 44.6 dB and of
+the corners 40.7 dB (ss_hot).
 
 Bench comparator
 ----------------
@@ -282,6 +284,9 @@ latch devices. The highest comparator Vce through the wake bench is 1.13 V
 
 Drawn core
 ----------
+
+The capacitances below come from ``signoff extract signoff/sitar_core.toml``
+of each layout step, summed per net.
 
 - Interleaving the C_H units first left 6.9 fF between HP and HN, mostly from
   the two Metal4 collecting lines 0.5 um apart. At 1.1 um it is 4.9 fF.

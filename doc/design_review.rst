@@ -198,8 +198,9 @@ and taken apart. F1 to F9 are its findings, and the second cut answers each.
      - gain and offset spread
      - The output buffer's replica share is set by emitter resistors at
        equal density, R_deg is 25 ohm, the input pair and sampler tails
-       are four mirror instances each and the output pair's tails three. Offset sigma 18.6 mV, gain sigma 1.7%
-       (extracted core).
+       are four mirror instances each and the output pair's tails three.
+       In the last full run (extracted core) the offset sigma is 18.6 mV
+       and the gain sigma 1.7%.
      - dc bench over the 10 samples (offset, offset_sigma and the project's
        gain_sigma and offset target rows); the contributor table in the
        design notes
@@ -207,15 +208,15 @@ and taken apart. F1 to F9 are its findings, and the second cut answers each.
      - The output follower Q8 reached 1.5135 V at 3.9 mA after a reset from
        run at tt.
      - breaks Vce rule
-     - Q8 is four Nx=2 instances per side. Highest Vce at the reset 1.476 V
-       (tt).
+     - Q8 is four Nx=2 instances per side. Highest Vce at the reset
+       1.476 V (tt, last full run).
      - wake bench (its reference run ends with both enables falling together)
    * - F5
      - The bench comparator's input tail reached 1.85 V at ff_hot during
        wake-up.
      - load not credible
      - hv NMOS tails and strobe pair in the comparator; highest comparator
-       Vce 1.13 V.
+       Vce 1.13 V (ss_cold, last full run).
      - wake bench, cmp_vce_max_v (project row comparator_vce)
    * - F6
      - A design note said that wake and vce_max were not measured at ff_hot.
@@ -278,8 +279,8 @@ Review of the remaining steps
      - Q8 is four separate instances per side (half the thermal
        resistance). The bias-on state still parks both switch bases at VCC,
        which review R4 needs, so Q5 dissipates differently from the clocked
-       state; wake reaches 14.7 to 17.7 ns against the 14 ns aim (design
-       notes).
+       state; in the last full run the wake reads 14.7 to 17.7 ns against
+       the 14 ns aim (design notes).
      - wake bench at every corner
    * - G4
      - One mirror instance per tail gives about 2% current error, about 12 mV
