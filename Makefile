@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 
-.PHONY: all rtl layout layout-figure sfdr test check level-shift overrange crossed clean
+.PHONY: all rtl layout layout-figure sfdr test check level-shift overrange crossed sfdr-frequency clean
 
 all: rtl layout
 
@@ -51,7 +51,7 @@ check: rtl layout test
 	done
 
 # recorded runs outside the locked corners, with the extracted core
-level-shift overrange crossed: layout
+level-shift overrange crossed sfdr-frequency: layout
 	$(PYTHON) scripts/record_runs.py $(subst -,_,$@) > $(BUILD)/$@.txt
 	mv $(BUILD)/$@.txt doc/runs/$(subst -,_,$@).txt
 	cat doc/runs/$(subst -,_,$@).txt

@@ -1,0 +1,32 @@
+SITAR model bench: {title}
+* Filled in by scripts/model_bench.py for each block run of the model's
+* parameter fit. Doubled braces are single braces in the deck.
+{includes}
+{options}
+
+* supplies
+VCC vcc 0 {{vdd}}
+VCCB vccb 0 {{vdd}}
+VDDL vddl 0 {{vdig}}
+
+* 300 mVppd tone at the pins from 50 ohm
+VINP inp_s 0 dc {{vcm}} sin({{vcm}} 0.15 {frequency} 0 0 0)
+VINN inn_s 0 dc {{vcm}} sin({{vcm}} -0.15 {frequency} 0 0 0)
+RINP inp_s inp 50
+RINN inn_s inn 50
+
+{clock}
+
+XDUT inp inn ckp ckn outp outn iref en_bias en_clk vcc vddl 0 sitar
+XIREF iref vccb 0 bench_iref
+
+* comparator pair, strobed in hold
+VSTP stp 0 pulse({{vdd-1.35}} {{vdd-1.05}} 75p 15p 15p 20p 100p)
+VSTN stn 0 pulse({{vdd-1.05}} {{vdd-1.35}} 75p 15p 15p 20p 100p)
+XCMP outp outn stp stn vccb 0 sitar_comparator_pair
+
+{enables}
+.control
+{control}
+.endc
+.end

@@ -1,0 +1,381 @@
+"""model bench: block runs at the corner, the real-number model's fit, and its tone sweep."""
+
+import cmath
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+import ac_post
+import sitar_measure as measure
+import sitar_netlist as netlist
+import wake_bench
+from sitar_spice import ROOT, bench_includes, clock_sources, environment, macro_texts, run_deck, run_decks
+
+PERIOD = 100e-12
+RECORD = 64
+FIT_CYCLES = 23
+CHECK_CYCLES = 29
+FIRST_HOLD = 25.06e-9
+READS = (40e-12, 55e-12)
+
+# g and c3 come from a 781 MHz tone with the clock held in track: slow for
+# the track path, fast for the HBTs' heating.
+TRACK_CYCLES = 5
+TRACK_START = 25e-9
+TRACK_POINTS = 3200
+
+# sequencer timing from the power-down state, as in the wake bench
+BIAS_ON = 0.5e-9
+CLOCK_ON = 10.5e-9
+WAKE_STOP = 30.5e-9
+SETTLING = 0.01
+
+# 20 coherent tones from 0.1 to 4.9 GHz over 100 held samples
+SWEEP = [cycles for cycles in range(1, 50, 2) if cycles % 5]
+SWEEP_RECORD = 100
+K_PROBE = 2.0
+
+TRACK_CLOCK = """\
+* clock held in track
+VCKP ckp_s 0 dc {vcm+0.15}
+VCKN ckn_s 0 dc {vcm-0.15}
+RCKP ckp_s ckp 50
+RCKN ckn_s ckn 50"""
+
+ENABLED = """\
+VEB enb_s 0 {vdig}
+VEC enc_s 0 {vdig}
+REB enb_s en_bias 1k
+REC enc_s en_clk 1k"""
+
+# enables as the sequencer releases them, 10 ns apart
+WAKING = f"""\
+VXB en_bias_d 0 pwl(0 0 {BIAS_ON} 0 {BIAS_ON + 50e-12} {{vdig}})
+VXC en_clk_d 0 pwl(0 0 {CLOCK_ON} 0 {CLOCK_ON + 50e-12} {{vdig}})
+REB en_bias_d en_bias 100
+REC en_clk_d en_clk 100
+.include power_down_ic.spice"""
+
+# With reltol=1e-4 the time step collapsed as the tails turned on, and gear
+# stalled on the parked switch, as in the wake bench.
+WAKE_OPTIONS = ".option reltol=1e-3 method=trap"
+
+TRACK_CONTROL = """\
+save v(outp) v(outn) v(inp) v(inn)
+tran 2p 31.5n 24n 10p
+let vout = v(outp) - v(outn)
+let vin = v(inp) - v(inn)
+linearize vout vin
+wrdata track_out.txt vout vin"""
+
+TONE_CONTROL = """\
+save v(outp) v(outn)
+tran 0.5p {stop} 24n 2p
+let vout = v(outp) - v(outn)
+linearize vout
+wrdata tone{cycles}_out.txt vout"""
+
+WAKE_CONTROL = """\
+save v(outp) v(outn) v(en_bias) v(en_clk)
+tran 2p {stop} 0 2p
+let vout = v(outp) - v(outn)
+meas tran t_bias when v(en_bias)={half} rise=1
+meas tran t_clk when v(en_clk)={half} rise=1
+echo "t_bias_s = $&t_bias"
+echo "t_clk_s = $&t_clk"
+linearize vout
+wrdata wake_out.txt vout"""
+
+
+# fits
+
+def harmonics(time, value, start, window, cycles, points, orders=(1, 3)):
+    """Complex amplitudes (cosine phasors) of a coherent record's harmonics."""
+    grid = start + window * np.arange(points) / points
+    if grid[-1] > time[-1] or grid[0] < time[0]:
+        raise measure.MeasureError("harmonic window falls outside the record")
+    spectrum = np.fft.rfft(np.interp(grid, time, value)) * 2 / points
+    return [spectrum[cycles * order] for order in orders]
+
+
+def static_curve(x1, y1, y3):
+    """g and c3 of y = g (x + c3 x^3) from the input's fundamental and the output's first and third.
+
+    The path's delay turns the fundamental by the angle of y1/x1 and the third
+    harmonic by three times that angle; the part of y3 left in phase after
+    that turn is g c3 A^3 / 4. Also returns that part's quadrature share.
+    """
+    amplitude = abs(x1)
+    if amplitude == 0 or y1 == 0:
+        raise measure.MeasureError("no tone in the track record")
+    turn = (y1 / x1) / abs(y1 / x1)
+    aligned = y3 / ((x1 / amplitude) ** 3 * turn ** 3)
+    third = aligned.real
+    gain = (abs(y1) - 3 * third) / amplitude
+    quadrature = abs(aligned.imag) / max(abs(aligned), 1e-30)
+    return gain, 4 * third / (gain * amplitude ** 3), quadrature
+
+
+def third_phasor(samples, cycles):
+    """Third harmonic of a coherent held record over its fundamental, in the fundamental's phase."""
+    samples = np.asarray(samples, dtype=float)
+    count = samples.size
+    spectrum = np.fft.fft(samples - samples.mean())
+    fundamental = spectrum[cycles]
+    if fundamental == 0:
+        raise measure.MeasureError("no signal at the tone bin")
+    third = spectrum[(3 * cycles) % count]
+    return third / abs(fundamental) / (fundamental / abs(fundamental)) ** 3
+
+
+def solve_k(target, at_zero, at_probe, probe):
+    """Real k that brings the model's third-harmonic phasor nearest the target, linear in k."""
+    slope = (at_probe - at_zero) / probe
+    if abs(slope) == 0:
+        raise measure.MeasureError("the model's third harmonic does not move with k")
+    return ((target - at_zero) * slope.conjugate()).real / abs(slope) ** 2
+
+
+def settled_sine(samples, cycles):
+    """Offset and cosine and sine terms of a coherent held record, for any window index."""
+    samples = np.asarray(samples, dtype=float)
+    count = samples.size
+    phase = 2 * math.pi * cycles * np.arange(count) / count
+    basis = np.column_stack([np.ones(count), np.cos(phase), np.sin(phase)])
+    coefficients, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+
+    def at(index):
+        angle = 2 * math.pi * cycles * np.asarray(index, dtype=float) / count
+        return coefficients[0] + coefficients[1] * np.cos(angle) + coefficients[2] * np.sin(angle)
+
+    return at, math.hypot(coefficients[1], coefficients[2])
+
+
+def gain_settle_time(instants, reads, reference, amplitude, tolerance):
+    """First instant after which every read stays within tolerance x amplitude of the settled sine.
+
+    Returns None when the last read is still outside.
+    """
+    error = np.abs(np.asarray(reads) - np.asarray(reference)) / amplitude
+    outside = np.nonzero(error > tolerance)[0]
+    if outside.size and outside[-1] == error.size - 1:
+        return None
+    return instants[outside[-1] + 1] if outside.size else instants[0]
+
+
+# model runs
+
+def read_model(path):
+    """Held samples per tone from the model testbench: {(cycles, count): array}."""
+    records = {}
+    try:
+        with open(path) as handle:
+            for number, line in enumerate(handle, 1):
+                fields = line.split()
+                if len(fields) != 4:
+                    raise measure.MeasureError(f"{path}:{number}: garbled line")
+                cycles, count, index = (int(field) for field in fields[:3])
+                records.setdefault((cycles, count), []).append((index, float(fields[3])))
+    except (OSError, ValueError) as error:
+        raise measure.MeasureError(f"{path}: {error}") from error
+    result = {}
+    for key, values in records.items():
+        values.sort()
+        if [index for index, _ in values] != list(range(key[1])):
+            raise measure.MeasureError(f"{path}: incomplete record for {key[0]}/{key[1]}")
+        result[key] = np.array([value for _, value in values])
+    if not result:
+        raise measure.MeasureError(f"{path}: no held samples")
+    return result
+
+
+def run_model(folder, name, parameters, tones):
+    """Compile and run the model testbench with the given parameters over (cycles, count) tones."""
+    work = os.path.join(folder, name)
+    os.makedirs(work, exist_ok=True)
+    with open(os.path.join(work, "tones.txt"), "w") as handle:
+        handle.writelines(f"{cycles} {count}\n" for cycles, count in tones)
+    binary = os.path.join(work, "model.vvp")
+    overrides = [f"-Psitar_model_sfdr_tb.{key}={value:.9g}" for key, value in parameters.items()]
+    sources = [os.path.join(ROOT, "rtl", "sitar_model.sv"),
+               os.path.join(ROOT, "benches", "model", "sitar_model_sfdr_tb.sv")]
+    for command in (["iverilog", "-g2012", "-o", binary, *overrides, *sources],
+                    ["vvp", "-n", binary]):
+        done = subprocess.run(command, cwd=work, capture_output=True, text=True)
+        if done.returncode != 0 or "error" in done.stdout.lower():
+            raise measure.MeasureError(f"{command[0]}: {(done.stderr or done.stdout).strip()[:300]}")
+    return read_model(os.path.join(work, "model_reads.txt"))
+
+
+# transistor runs
+
+def ac_deck(includes):
+    with open(os.path.join(ROOT, "benches", "ac.sp")) as handle:
+        text = handle.read()
+    marker = ".include lib/blocks.sp"
+    if text.count(marker) != 1:
+        raise measure.MeasureError("benches/ac.sp: block include not found")
+    return text.replace(marker, includes)
+
+
+def held(folder, name, cycles):
+    record = measure.read_columns(os.path.join(folder, name), 2)
+    return measure.hold_reads(record[:, 0], record[:, 1], PERIOD, FIRST_HOLD, READS, RECORD)[:, -1]
+
+
+def deck_maker():
+    """Fills benches/model/model.sp for this corner's header and cells."""
+    header, cells = environment()
+    with open(os.path.join(ROOT, "benches", "model", "model.sp")) as handle:
+        template = handle.read()
+    includes = bench_includes(header, cells)
+
+    def deck(title, frequency, clock, enables, control, options=""):
+        return template.format(title=title, includes=includes, options=options, frequency=frequency,
+                               clock=clock, enables=enables, control=control)
+
+    return deck, includes, cells
+
+
+def transistor_runs(folder):
+    level = wake_bench.vdig()
+    deck, includes, cells = deck_maker()
+    texts = macro_texts(cells)
+    with open(os.path.join(ROOT, "benches", "lib", "comparator.sp")) as handle:
+        texts.append(handle.read())
+    subcircuits = netlist.parse_subcircuits(texts)
+    parents = (netlist.instance_paths(subcircuits, "sitar", "xdut")
+               | netlist.instance_paths(subcircuits, "sitar_comparator_pair", "xcmp"))
+    hbts = (netlist.hbt_paths(subcircuits, "sitar", "xdut")
+            + netlist.hbt_paths(subcircuits, "sitar_comparator_pair", "xcmp"))
+    resistive = netlist.resistor_only_nodes(
+        netlist.leaf_devices(subcircuits, "sitar", "xdut", netlist.MACRO_PINS)
+        + netlist.leaf_devices(subcircuits, "sitar_comparator_pair", "xcmp", netlist.COMPARATOR_PINS))
+
+    fit_frequency = FIT_CYCLES / (RECORD * PERIOD)
+    run_deck(folder, "power_down_op", deck(
+        "power-down operating point", fit_frequency, clock_sources(),
+        wake_bench.POWER_DOWN + wake_bench.thermal_guess(hbts), wake_bench.OPERATING_POINT))
+    with open(os.path.join(folder, "power_down_ic.spice"), "w") as handle:
+        handle.write(wake_bench.initial_conditions(os.path.join(folder, "power_down_op.txt"),
+                                                   parents, resistive))
+
+    decks = [
+        ("ac", ac_deck(includes)),
+        ("track", deck("static curve in track", TRACK_CYCLES / (RECORD * PERIOD), TRACK_CLOCK,
+                       ENABLED, TRACK_CONTROL)),
+        ("wake", deck("wake-up from power-down under the tone", fit_frequency, clock_sources(),
+                      WAKING, WAKE_CONTROL.format(stop=WAKE_STOP, half=level / 2), WAKE_OPTIONS)),
+    ]
+    for cycles in (FIT_CYCLES, CHECK_CYCLES):
+        decks.append((f"tone{cycles}", deck(f"{cycles}/64 x 10 GHz tone", cycles / (RECORD * PERIOD),
+                                            clock_sources(), ENABLED,
+                                            TONE_CONTROL.format(cycles=cycles, stop=31.5e-9))))
+    logs = dict(zip([name for name, _ in decks], run_decks(folder, decks)))
+
+    ac = ac_post.figures(folder)
+    track = measure.read_columns(os.path.join(folder, "track_out.txt"), 4)
+    window = RECORD * PERIOD
+    x1, = harmonics(track[:, 0], track[:, 3], TRACK_START, window, TRACK_CYCLES, TRACK_POINTS, (1,))
+    y1, y3 = harmonics(track[:, 0], track[:, 1], TRACK_START, window, TRACK_CYCLES, TRACK_POINTS)
+    gain, c3, quadrature = static_curve(x1, y1, y3)
+
+    fit_reads = held(folder, f"tone{FIT_CYCLES}_out.txt", FIT_CYCLES)
+    check_reads = held(folder, f"tone{CHECK_CYCLES}_out.txt", CHECK_CYCLES)
+
+    times = measure.read_figures(logs["wake"], ["t_bias_s", "t_clk_s"])
+    wake = measure.read_columns(os.path.join(folder, "wake_out.txt"), 2)
+    first = round((times["t_clk_s"] + 0.3e-9 - FIRST_HOLD) / PERIOD)
+    last = int((WAKE_STOP - FIRST_HOLD - READS[-1]) / PERIOD)
+    windows = np.arange(first, last)
+    reads = measure.hold_reads(wake[:, 0], wake[:, 1], PERIOD, FIRST_HOLD + first * PERIOD,
+                               READS[-1:], windows.size)[:, 0]
+    settled, amplitude = settled_sine(fit_reads, FIT_CYCLES)
+    instants = FIRST_HOLD + PERIOD * windows
+    settle = gain_settle_time(instants, reads, settled(windows), amplitude, SETTLING)
+    if settle is None:
+        # not settled in the record: the whole record stands as the wake time
+        print("note: held output not within 1% of the settled tone by the end of the wake run")
+        settle = instants[-1]
+    wake_gain = settle - times["t_bias_s"]
+
+    return {
+        "gain": gain,
+        "c3": c3,
+        "c3_quadrature": quadrature,
+        "bw_ghz": ac["bw_track_ghz"],
+        "ft": 10 ** (ac["feedthrough_db"] / 20),
+        "ft_db": ac["feedthrough_db"],
+        "wake_gain_ns": wake_gain * 1e9,
+        "clock_after_bias_ns": (times["t_clk_s"] - times["t_bias_s"]) * 1e9,
+        "fit_reads": fit_reads,
+        "check_reads": check_reads,
+    }
+
+
+def fit(folder):
+    """Block runs at this corner and the model's parameters from them."""
+    runs = transistor_runs(folder)
+    # The model's 1% point after bias enable lands where the transistors' did.
+    parameters = {"GAIN": runs["gain"], "C3": runs["c3"], "BW_GHZ": runs["bw_ghz"],
+                  "FT": runs["ft"], "TAU_W_NS": runs["wake_gain_ns"] / math.log(1 / SETTLING)}
+
+    target = third_phasor(runs["fit_reads"], FIT_CYCLES)
+    tone = (FIT_CYCLES, RECORD)
+    at_zero = third_phasor(run_model(folder, "model_k0", {**parameters, "K": 0.0}, [tone])[tone],
+                           FIT_CYCLES)
+    at_probe = third_phasor(run_model(folder, "model_k1", {**parameters, "K": K_PROBE}, [tone])[tone],
+                            FIT_CYCLES)
+    parameters["K"] = solve_k(target, at_zero, at_probe, K_PROBE)
+    return parameters, runs
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        parameters, runs = fit(folder)
+        tones = [(FIT_CYCLES, RECORD), (CHECK_CYCLES, RECORD)] + [(cycles, SWEEP_RECORD)
+                                                                  for cycles in SWEEP]
+        model = run_model(folder, "model_sweep", parameters, tones)
+        sweep = {cycles: measure.worst_spur(model[(cycles, SWEEP_RECORD)], cycles)
+                 for cycles in SWEEP}
+        model_check, model_spur = measure.worst_spur(model[(CHECK_CYCLES, RECORD)], CHECK_CYCLES)
+        model_fit = measure.sfdr_db(model[(FIT_CYCLES, RECORD)], FIT_CYCLES)
+        transistor_check, transistor_spur = measure.worst_spur(runs["check_reads"], CHECK_CYCLES)
+        transistor_fit = measure.sfdr_db(runs["fit_reads"], FIT_CYCLES)
+        residual = abs(third_phasor(model[(FIT_CYCLES, RECORD)], FIT_CYCLES)
+                       - third_phasor(runs["fit_reads"], FIT_CYCLES))
+    except (measure.MeasureError, OSError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+
+    worst = min(sweep, key=lambda cycles: sweep[cycles][0])
+    print(f"gain = {parameters['GAIN']:.6f}")
+    print(f"c3_per_v2 = {parameters['C3']:.6f}")
+    print(f"c3_quadrature = {runs['c3_quadrature']:.4f}")
+    print(f"bw_ghz = {parameters['BW_GHZ']:.4f}")
+    print(f"k_per_v2 = {parameters['K']:.6f}")
+    print(f"ft_db = {runs['ft_db']:.4f}")
+    print(f"tau_w_ns = {parameters['TAU_W_NS']:.4f}")
+    print(f"wake_gain_ns = {runs['wake_gain_ns']:.4f}")
+    print(f"clock_after_bias_ns = {runs['clock_after_bias_ns']:.4f}")
+    print(f"hd3_fit_residual_db = {20 * math.log10(max(residual, 1e-12)):.4f}")
+    print(f"sfdr_fit_transistor_db = {transistor_fit:.4f}")
+    print(f"sfdr_fit_model_db = {model_fit:.4f}")
+    print(f"sfdr_transistor_db = {transistor_check:.4f}")
+    print(f"sfdr_transistor_spur_bin = {transistor_spur}")
+    print(f"sfdr_model_db = {model_check:.4f}")
+    print(f"sfdr_model_spur_bin = {model_spur}")
+    print(f"sfdr_gap_db = {abs(model_check - transistor_check):.4f}")
+    print(f"sfdr_min_db = {sweep[worst][0]:.4f}")
+    print(f"sfdr_min_tone_ghz = {worst / (SWEEP_RECORD * PERIOD) / 1e9:.4f}")
+    for cycles in SWEEP:
+        print(f"note: model SFDR {sweep[cycles][0]:.2f} dB at {cycles / (SWEEP_RECORD * PERIOD) / 1e9:.1f} GHz")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
