@@ -363,3 +363,89 @@ closest is the feedthrough at fast and hot at 3.0 V, -39.8 dB against the
 is 25.1 GHz or more, the power-down current at most 9.1 uA, the helper loop's
 phase margin at least 72.7 degrees, the level shifters flip within 1.32 ns,
 and the highest Vce at twice full scale is 1.41 V (slow and cold at 3.6 V).
+
+Model agreement at the slow corners
+-----------------------------------
+
+The model bench fits g and c3 in track at 781 MHz, the bandwidth and the
+feedthrough from the ac deck, tau_w from a wake run under the 23/64 tone, and
+k so that the model's third harmonic at 23/64 matches the transistors'. At the
+29/64 check tone the model then reads 1.4 to 1.5 dB below the transistors at
+tt and ff_hot, but 5.0 dB below at ss_cold and 6.5 dB below at ss_hot, against
+the specification's 3 dB.
+
+The cause is a term of the transistors that the model has no place for. At
+ss_cold the held third harmonic at the output falls from -69.3 dBc at 23/64 to
+-74.5 dBc at 29/64, and it stays within 15 degrees of the static term's phase,
+so an in-phase part grows about tenfold over that step and cancels half of the
+static compression. The static term alone, measured in track at 781 MHz, is
+-67.5 dBc. Scratch runs at ss_cold with one change each narrowed it down: with
+the comparator strobe idle the held figures are -68.4 and -72.6 dBc, so the
+comparator's kickback is not the cause, and read on the hold nodes before the
+output buffer they are -70.2 and -75.9 dBc, so it arises in the input stage and
+the samplers. In continuous track the path's third harmonic grows with
+frequency instead (-67.5 to -59.7 dBc at ss_cold, mostly in quadrature), so
+the cancellation comes with the sampling itself. Our reading is that the
+follower's acquisition of each new sample, which grows towards Nyquist as
+successive samples alternate, does it. The model's static c3 is in phase and
+flat, and its k term tau0 (1 + k h^2) lags the signal by a signal-dependent
+delay, which is in quadrature. Along the line that k spans the model's third
+harmonic can drop only to 0.97 of its static value, so no k brings the 29/64
+tone within 3 dB at the slow corners.
+
+Three fits were tried, all on the same transistor records (tt and ss_cold,
+ss_hot, ff_hot of the model bench runs with the extracted core, model runs in
+Icarus):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - c3 at 781 MHz, k nearest to the complex third harmonic at 23/64
+     - 2.68 dB
+     - 5.57 dB
+     - 7.13 dB
+     - 2.26 dB
+   * - c3 at 781 MHz, k matching its magnitude (kept)
+     - 1.50 dB
+     - 4.99 dB
+     - 6.54 dB
+     - 1.42 dB
+   * - c3 from the in-phase part in track at 3.59 GHz, k as in the first
+     - 2.66 dB
+     - 6.33 dB
+     - 8.44 dB
+     - 2.62 dB
+
+The second fit is kept, so model_agreement stays in signoff/pending with its
+best figure at the two slow corners. The figures of the kept fit in the last
+full run are in the README. A model that follows this effect would need an
+acquisition term that depends on the step between samples, which is not one of
+the model's equations.
+
+Stock flow checks
+-----------------
+
+A timing session of the routed sequencer with every output delay removed gave
+the same worst slacks, because the worst paths lie elsewhere. The flow bench
+therefore runs ``check_setup`` in each corner's session and fails on
+unconstrained endpoints, loops or clock faults. The kit's OpenRCX rule sets
+also differ from the flow's pattern rules by more than a factor of two in
+total capacitance on this block (0.48 to 0.61 pF against 0.24 pF), so only
+their spread about nominal (1.12 at slow, 0.88 at fast) scales the flow's
+rules in each corner's extraction.
+
+Logic bench in Icarus
+---------------------
+
+A fault run that applied its patch with ``git apply`` inside a folder of the
+working tree printed "Skipped patch" and exited 0, because git resolves the
+paths against the enclosing repository. That run tested the unpatched RTL.
+Patches for scratch copies are applied with ``patch -p1``. Icarus 13 rejects
+string operands in ``?:``, ``inside`` and ``%p`` on arrays, so the testbench
+uses plain fields and ``if`` statements, and some vvp run-time errors print
+``ERROR:`` yet exit 0, so the bench script scans the output as well.

@@ -132,11 +132,22 @@ def third_phasor(samples, cycles):
 
 
 def solve_k(target, at_zero, at_probe, probe):
-    """Real k that brings the model's third-harmonic phasor nearest the target, linear in k."""
+    """Real k at which the model's third harmonic has the target's magnitude, linear in k.
+
+    Returns the root nearest zero, or the k of the smallest magnitude when the
+    target lies below every point of the line, with a flag that says which.
+    """
     slope = (at_probe - at_zero) / probe
-    if abs(slope) == 0:
+    curvature = abs(slope) ** 2
+    if curvature == 0:
         raise measure.MeasureError("the model's third harmonic does not move with k")
-    return ((target - at_zero) * slope.conjugate()).real / abs(slope) ** 2
+    linear = 2 * (at_zero * slope.conjugate()).real
+    constant = abs(at_zero) ** 2 - abs(target) ** 2
+    discriminant = linear ** 2 - 4 * curvature * constant
+    if discriminant < 0:
+        return -linear / (2 * curvature), False
+    roots = [(-linear + sign * math.sqrt(discriminant)) / (2 * curvature) for sign in (1, -1)]
+    return min(roots, key=abs), True
 
 
 def settled_sine(samples, cycles):
@@ -329,7 +340,7 @@ def fit(folder):
                            FIT_CYCLES)
     at_probe = third_phasor(run_model(folder, "model_k1", {**parameters, "K": K_PROBE}, [tone])[tone],
                             FIT_CYCLES)
-    parameters["K"] = solve_k(target, at_zero, at_probe, K_PROBE)
+    parameters["K"], runs["k_matched"] = solve_k(target, at_zero, at_probe, K_PROBE)
     return parameters, runs
 
 
@@ -353,6 +364,8 @@ def main():
         return 1
 
     worst = min(sweep, key=lambda cycles: sweep[cycles][0])
+    if not runs["k_matched"]:
+        print("note: no k reaches the transistors' third harmonic at 23/64; k gives the smallest")
     print(f"gain = {parameters['GAIN']:.6f}")
     print(f"c3_per_v2 = {parameters['C3']:.6f}")
     print(f"c3_quadrature = {runs['c3_quadrature']:.4f}")

@@ -61,12 +61,22 @@ def test_third_phasor_known_value_whatever_the_sampling_phase(shift):
     assert np.angle(value) == pytest.approx(0.7, abs=1e-6)
 
 
-def test_solve_k_recovers_a_linear_dependence():
-    at_zero, slope = 1e-3 + 2e-4j, -3e-4 + 1e-4j
-    target = at_zero + 0.6 * slope
-    assert model_bench.solve_k(target, at_zero, at_zero + 2.0 * slope, 2.0) == pytest.approx(0.6)
-    assert model_bench.solve_k(at_zero - 0.4 * slope, at_zero, at_zero + 2.0 * slope, 2.0) == \
-        pytest.approx(-0.4)
+@pytest.mark.parametrize("k", [0.6, -0.4])
+def test_solve_k_matches_the_magnitude_nearest_zero(k):
+    at_zero, slope = 1e-3 + 2e-4j, 3e-4j
+    target = abs(at_zero + k * slope) * np.exp(2.0j)
+    fitted, matched = model_bench.solve_k(target, at_zero, at_zero + 2.0 * slope, 2.0)
+    assert matched
+    assert abs(at_zero + fitted * slope) == pytest.approx(abs(target))
+    # the other root lies further from zero
+    assert abs(fitted) < abs(-2 * (at_zero * slope.conjugate()).real / abs(slope) ** 2 - fitted)
+
+
+def test_solve_k_below_the_line_gives_its_nearest_point():
+    at_zero, slope = 1e-3 + 2e-4j, 3e-4j
+    fitted, matched = model_bench.solve_k(1e-4, at_zero, at_zero + 2.0 * slope, 2.0)
+    assert not matched
+    assert fitted == pytest.approx(-2e-4 / 3e-4)
 
 
 def test_solve_k_without_sensitivity_fails():
