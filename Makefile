@@ -6,7 +6,8 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 
-.PHONY: all rtl layout layout-figure sfdr test check level-shift overrange crossed clean
+.PHONY: all rtl layout layout-figure sfdr test check level-shift overrange crossed figures ed-zero \
+	noise schematic clean
 
 all: rtl layout
 
@@ -55,6 +56,31 @@ level-shift overrange crossed: layout
 	$(PYTHON) scripts/record_runs.py $(subst -,_,$@) > $(BUILD)/$@.txt
 	mv $(BUILD)/$@.txt doc/runs/$(subst -,_,$@).txt
 	cat doc/runs/$(subst -,_,$@).txt
+
+# datasheet figures, from runs on the extracted core and the SFDR sweep's record
+SFDR_RECORD ?= doc/runs/sfdr_frequency.txt
+FIGURE_RUNS := $(BUILD)/records/figures
+
+figures: layout
+	$(PYTHON) scripts/record_runs.py figures --jobs 2 > $(BUILD)/figures.txt
+	mv $(BUILD)/figures.txt doc/runs/figures.txt
+	$(PYTHON) scripts/plot_datasheet.py track $(FIGURE_RUNS)/ac/spec/ac doc/figures/track_response.png
+	$(PYTHON) scripts/plot_datasheet.py feedthrough $(FIGURE_RUNS)/ac/spec/ac/tt doc/figures/hold_feedthrough.png
+	$(PYTHON) scripts/plot_datasheet.py wake $(FIGURE_RUNS)/wake/spec/wake/tt doc/figures/wake_up.png
+	$(PYTHON) scripts/plot_datasheet.py sfdr $(SFDR_RECORD) doc/figures/sfdr_frequency.png
+
+# the input stage with C_ED moved, on copies of the core's schematic
+ed-zero:
+	$(PYTHON) scripts/ed_zero.py --jobs 2 > $(BUILD)/ed_zero.txt
+	mv $(BUILD)/ed_zero.txt doc/runs/ed_zero.txt
+	$(PYTHON) scripts/plot_datasheet.py ed-zero $(BUILD)/records/ed_zero doc/figures/ed_zero_stage.png doc/figures/ed_zero_track.png
+	cat doc/runs/ed_zero.txt
+
+# noise estimate at tt, and the locked corners with the core as schematic
+noise schematic: layout
+	$(PYTHON) scripts/record_runs.py $@ --jobs 2 > $(BUILD)/$@.txt
+	mv $(BUILD)/$@.txt doc/runs/$@.txt
+	cat doc/runs/$@.txt
 
 clean:
 	rm -rf $(BUILD)

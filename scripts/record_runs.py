@@ -1,4 +1,4 @@
-"""Recorded runs outside the locked corners: runs benches of benches/records/records.toml and keeps their output."""
+"""Recorded runs outside CI: runs signoff sim for one record and keeps its output."""
 
 import argparse
 import glob
@@ -6,15 +6,50 @@ import hashlib
 import os
 import subprocess
 import sys
+from dataclasses import dataclass, field
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "benches/records/records.toml"
+SIGNOFF = "signoff/sitar.toml"
+LOCKED = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 CROSSED = ["ss_cold_3v6", "ff_hot_3v0", "ff_cold_3v6", "rc_fast_hbt_slow", "rc_slow_hbt_fast",
            "sf_cold", "fs_hot"]
+
+
+@dataclass
+class Run:
+    config: str
+    benches: list
+    corners: list
+    options: list = field(default_factory=list)
+    # folder under the record's own, for records of more than one run
+    label: str = ""
+    # the wake and pd benches start two ngspice runs each
+    cores: int = 1
+
+
 RECORDS = {
-    "crossed": (["ac", "dc", "stab", "pd", "level_shift", "overrange"], CROSSED),
-    "level_shift": (["level_shift"], ["sf_cold"]),
-    "overrange": (["overrange"], ["tt", "ss_cold", "ff_hot"]),
+    "crossed": [Run(CONFIG, ["ac", "dc", "stab", "pd", "level_shift", "overrange"], CROSSED)],
+    "level_shift": [Run(CONFIG, ["level_shift"], ["sf_cold"])],
+    "overrange": [Run(CONFIG, ["overrange"], ["tt", "ss_cold", "ff_hot"])],
+    "figures": [Run(SIGNOFF, ["ac"], LOCKED, ["--samples", "0"], "ac"),
+                Run(SIGNOFF, ["wake"], ["tt"], ["--samples", "0"], "wake", cores=2)],
+    "schematic": [Run(SIGNOFF, ["ac", "sfdr", "dc"], LOCKED, ["--schematic", "--samples", "0"],
+                      "ac_sfdr_dc"),
+                  Run(SIGNOFF, ["pd"], LOCKED, ["--schematic", "--samples", "0"], "pd", cores=2)],
+    "noise": [Run(CONFIG, ["rppd_noise", "noise"], ["tt"])],
+}
+
+NOTES = {
+    "figures": ["Extracted core. scripts/plot_datasheet.py draws doc/figures/ from these runs."],
+    "schematic": ["Core as schematic (--schematic), the datasheet's schematic column."],
+    "noise": ["An estimate from .noise with the clock held in track, extracted core: ngspice's devices",
+              "are silent in transient and it has no periodic noise analysis, so the noise of the",
+              "clocked circuit is not simulated. rppd_noise compares one rppd's density with 4kTR.",
+              "The 50 ohm source resistors are silent, so the figures are the macro's own noise.",
+              "Bands start at 1 MHz. out_noise is differential at OUTP/OUTN, in_noise is referred",
+              "to the pins by the 1 MHz gain, and snr is for a 300 mVppd full-scale sine. ktc is",
+              "both sides' kT/C on 175 fF, at the hold nodes and referred to the pins."],
 }
 
 
@@ -23,15 +58,36 @@ def digest(path):
         return hashlib.sha256(handle.read()).hexdigest()[:16]
 
 
-def netlists(out):
+def netlists(out, label=""):
     """The cell netlist and corner header of every run, by their hashes."""
     lines = []
+    prefix = f"{label} " if label else ""
     for cells in sorted(glob.glob(os.path.join(out, "spec", "*", "*", "cells.spice"))):
         run = os.path.relpath(os.path.dirname(cells), os.path.join(out, "spec"))
         header = os.path.join(os.path.dirname(cells), "header.spice")
         extra = f", header {digest(header)}" if os.path.exists(header) else ""
-        lines.append(f"netlist {run}: cells {digest(cells)}{extra}")
+        lines.append(f"netlist {prefix}{run}: cells {digest(cells)}{extra}")
     return lines
+
+
+def command(run, jobs, out):
+    return ["signoff", "sim", run.config, *run.benches, "--corner", ",".join(run.corners),
+            *run.options, "-j", str(max(1, jobs // run.cores)), "--out", out]
+
+
+def simulate(line):
+    """Output of one signoff sim; None, with the reason on stderr, if it failed."""
+    done = subprocess.run(line, cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0 or not done.stdout.strip():
+        sys.stderr.write(done.stdout + done.stderr)
+        print(f"record_runs: {' '.join(line)} failed ({done.returncode})", file=sys.stderr)
+        return None
+    return done.stdout
+
+
+def output_folder(record, run):
+    out = os.path.join(ROOT, "build", "records", record)
+    return os.path.join(out, run.label) if run.label else out
 
 
 def main():
@@ -39,20 +95,26 @@ def main():
     parser.add_argument("record", choices=sorted(RECORDS))
     parser.add_argument("--jobs", type=int, default=4)
     options = parser.parse_args()
-    benches, corners = RECORDS[options.record]
-    out = os.path.join(ROOT, "build", "records", options.record)
-    command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners),
-               "-j", str(options.jobs), "--out", out]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0 or not done.stdout.strip():
-        sys.stderr.write(done.stdout + done.stderr)
-        print(f"record_runs: {' '.join(command)} failed ({done.returncode})", file=sys.stderr)
-        return 1
+    runs = RECORDS[options.record]
+
+    printed = []
+    for run in runs:
+        out = output_folder(options.record, run)
+        line = command(run, options.jobs, out)
+        text = simulate(line)
+        if text is None:
+            return 1
+        printed.append((line, text, out))
+
     print(f"# generated by make {options.record.replace('_', '-')} (scripts/record_runs.py)")
-    print(f"# {' '.join(command[:-2])}")
-    sys.stdout.write(done.stdout)
-    for line in netlists(out):
-        print(line)
+    for note in NOTES.get(options.record, []):
+        print(f"# {note}")
+    for line, text, _out in printed:
+        print(f"# {' '.join(line[:-2])}")
+        sys.stdout.write(text)
+    for _line, _text, out in printed:
+        for entry in netlists(out):
+            print(entry)
     return 0
 
 

@@ -203,6 +203,24 @@ def ratio_db(numerator, denominator):
     return 20 * math.log10(numerator / denominator)
 
 
+# noise
+
+def integrated_noise(frequency, density, low, high):
+    """RMS of a noise density (per root hertz) integrated from low to high."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.size < 2 or frequency.shape != density.shape or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("noise spectrum needs an increasing frequency axis and one density per point")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise MeasureError("noise density is negative or not finite")
+    if not frequency[0] <= low < high <= frequency[-1]:
+        raise MeasureError(f"band {low:g} to {high:g} Hz lies outside the sweep")
+    inside = (frequency > low) & (frequency < high)
+    grid = np.concatenate([[low], frequency[inside], [high]])
+    power = np.interp(grid, frequency, density ** 2)
+    return math.sqrt(float(np.sum(np.diff(grid) * (power[1:] + power[:-1]) / 2)))
+
+
 # settling
 
 def settle_time(times, values, settled, tolerance):

@@ -154,6 +154,38 @@ def test_ratio_db_sign():
     assert measure.ratio_db(2.0, 1.0) == pytest.approx(6.02, abs=0.01)
 
 
+# integrated noise
+
+def test_integrated_noise_of_a_white_density():
+    frequency = np.logspace(6, 11, 201)
+    density = np.full(frequency.size, 5e-9)
+    expected = 5e-9 * math.sqrt(10e9 - 1e6)
+    assert measure.integrated_noise(frequency, density, 1e6, 10e9) == pytest.approx(expected, rel=1e-6)
+
+
+def test_integrated_noise_of_a_single_pole():
+    pole = 20e9
+    frequency = np.logspace(6, 11, 801)
+    density = 4e-9 / np.sqrt(1 + (frequency / pole) ** 2)
+    expected = 4e-9 * math.sqrt(pole * (math.atan(5e9 / pole) - math.atan(1e6 / pole)))
+    assert measure.integrated_noise(frequency, density, 1e6, 5e9) == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("low, high", [(1e5, 1e9), (1e6, 1e12), (1e9, 1e8)])
+def test_integrated_noise_band_outside_sweep_fails(low, high):
+    frequency = np.logspace(6, 11, 51)
+    with pytest.raises(measure.MeasureError):
+        measure.integrated_noise(frequency, np.ones(51), low, high)
+
+
+def test_integrated_noise_negative_density_fails():
+    frequency = np.logspace(6, 11, 51)
+    density = np.ones(51)
+    density[10] = -1
+    with pytest.raises(measure.MeasureError):
+        measure.integrated_noise(frequency, density, 1e6, 1e10)
+
+
 # settling
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
