@@ -64,6 +64,7 @@ FIGURE_RUNS := $(BUILD)/records/figures
 figures: layout
 	$(PYTHON) scripts/record_runs.py figures --jobs 2 > $(BUILD)/figures.txt
 	mv $(BUILD)/figures.txt doc/runs/figures.txt
+	cat doc/runs/figures.txt
 	$(PYTHON) scripts/plot_datasheet.py track $(FIGURE_RUNS)/ac/spec/ac doc/figures/track_response.png
 	$(PYTHON) scripts/plot_datasheet.py feedthrough $(FIGURE_RUNS)/ac/spec/ac/tt doc/figures/hold_feedthrough.png
 	$(PYTHON) scripts/plot_datasheet.py wake $(FIGURE_RUNS)/wake/spec/wake/tt doc/figures/wake_up.png

@@ -171,8 +171,9 @@ def draw_wake(folder, out):
                   transform=axis.get_xaxis_transform(), color="tab:blue", fontsize=8)
     settled = marks["t_bias_s"] * 1e9 + figures["wake_ns"]
     axis.axvline(settled, color="tab:red", linestyle=":", linewidth=0.8)
-    axis.text(settled + 0.4, 0.05, f"within 1% at {figures['wake_ns']:.1f} ns",
-              transform=axis.get_xaxis_transform(), color="tab:red")
+    axis.text(settled + 0.4, 0.1, f"within 1% {figures['wake_ns']:.1f} ns after EN_BIAS",
+              transform=axis.get_xaxis_transform(), color="tab:red",
+              bbox={"facecolor": "white", "edgecolor": "none", "pad": 1})
     axis.axhline(figures["settled_out_mv"], color="grey", linewidth=0.5)
     axis.set_xlim(time[0] * 1e9, time[-1] * 1e9)
     axis.set_xlabel("time (ns)")
