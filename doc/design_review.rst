@@ -50,8 +50,7 @@ unless the row says it is a make target.
        the followers with EN_CLK. At power-down EN_CLK falls one cycle before
        EN_BIAS.
      - wake bench (vce_max through wake-up and a reset from run); the edge
-       order in the sequencer's own bench, which comes with the complete
-       sequencer
+       order in the logic bench
    * - R5
      - The hold switch Q3 sits at 2 Vbe (1.76 V typical, 2.02 V at ss_cold) off
        and about 1.55 V while switching.
@@ -102,8 +101,8 @@ unless the row says it is a make target.
      - A ready count of 1 raises READY together with the clock release.
      - breaks wake into settled tracking
      - Counts below 2 give 2.
-     - the sequencer's self-checking bench, which comes with the complete
-       sequencer
+     - the logic bench (ready_cycles 0 to 15, req toggling in every state)
+       and the planted fault ready_count_unclamped, which it catches
    * - R12
      - A power printed as a negative number, or a signed model gap, passes
        under a lone maximum.
@@ -148,10 +147,17 @@ before the first cut.
        distortion. The model would then sit near 56 dB against 45 to 50 dB on
        transistors.
      - breaks model agreement
-     - The model's time constant is to be even in the differential signal,
-       tau0 (1 + k h^2), with k fitted to the sampler's HD3 at high input
-       frequency, apart from the static c3.
-     - not built yet: listed with the model in signoff/pending
+     - The model's time constant is even in the differential signal,
+       tau0 (1 + k h^2), with k fitted to the held third harmonic at the
+       23/64 tone, apart from the static c3. In the last full run the model
+       reads 1.5 dB (tt) and 1.4 dB (ff_hot) from the transistors at 29/64,
+       but 5.0 dB (ss_cold) and 6.5 dB (ss_hot): the transistors' held third
+       harmonic falls near Nyquist at the slow corners through an in-phase
+       term that neither c3 nor an even time constant gives (design notes,
+       Model agreement at the slow corners). model_agreement stays pending
+       there.
+     - model bench at every corner (model_agreement, model_sfdr), extracted
+       core
 
 Review of the first transistor cut
 ----------------------------------
@@ -227,7 +233,7 @@ and taken apart. F1 to F9 are its findings, and the second cut answers each.
      - The only transistor SFDR figure is at 4.53 GHz.
      - datasheet gap
      - SFDR against frequency beside the model, a recorded make target.
-     - not built yet: comes with the model (signoff/pending)
+     - ``make sfdr-frequency`` (doc/runs), and the datasheet's curve
    * - F8
      - 90 lines of fallback start code, and the wake deck in a Python string.
      - hides F1
@@ -262,16 +268,17 @@ Review of the remaining steps
      - faults uncaught
      - A core slip patches both ip/sitar_core.sp and layout/sitar_core.py.
        Circuit 2 is R_ED at a tenth of its value.
-     - fault cff_same_side (feedthrough, in signoff/sitar_core.toml); circuit
-       2 comes with the model (signoff/pending)
+     - fault cff_same_side (feedthrough, in signoff/sitar_core.toml) and
+       fault red_tenth (circuit 2, model_sfdr, in signoff/sitar.toml)
    * - G2
      - Fitting c3 on the input pair alone leaves out the output buffer's
        third-order share, and fitting k at 29/64 makes the agreement hold by
        construction.
      - model agreement unproven
      - c3 from the whole track path with the comparator pair, k from a
-       23/64 tone.
-     - not built yet: the model bench (signoff/pending)
+       23/64 tone, and the 29/64 tone kept as the check.
+     - model bench at every corner, extracted core; SFDR against frequency
+       beside the transistors in ``make sfdr-frequency`` (doc/runs)
    * - G3
      - With 75 mV at the pins the Q8 pair's dissipation differs by 0.58 mW,
        about 2.8% of the output, decaying over 5 ns after the clock starts.

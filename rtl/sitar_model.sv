@@ -1,19 +1,20 @@
 // Real-number model of the SITAR track-and-hold, for system simulation
-// without an analog simulator. The differential input passes one pole at the
-// track bandwidth and the static curve u = g (x + c3 x^3); in track the held
-// value h follows dh/dt = (u - h) / tau with tau = tau0 (1 + k h^2), and in
-// hold it keeps its value plus the feedthrough f_t of u. After bias enable the
-// gain rises as 1 - exp(-t / tau_w). The defaults are the typical corner's
-// parameters as the model bench fitted them (scripts/model_bench.py).
+// without an analog simulator. The differential input passes a pole and the
+// static curve u = g (x + c3 x^3); in track the held value h follows
+// dh/dt = (u - h) / tau with tau = tau0 (1 + k h^2), and in hold it keeps its
+// value plus the feedthrough f_t of u. The pole and tau0 together give the
+// measured track bandwidth. After bias enable the gain rises as
+// 1 - exp(-t / tau_w). The defaults are the typical corner's parameters as the
+// model bench fitted them (scripts/model_bench.py) on the extracted core.
 `timescale 1ps / 1fs
 
 module sitar_model #(
-    parameter real GAIN       = 0.93,    // g
-    parameter real C3         = -0.7,    // 1/V^2
-    parameter real BW_GHZ     = 30.0,    // track bandwidth, from the pins
-    parameter real K          = 0.0,     // 1/V^2
-    parameter real FT         = 0.005,   // hold feedthrough over track gain
-    parameter real TAU_W_NS   = 3.8,
+    parameter real GAIN       = 0.836,   // g
+    parameter real C3         = -0.115,  // 1/V^2
+    parameter real BW_GHZ     = 30.08,   // track bandwidth, from the pins
+    parameter real K          = -0.519,  // 1/V^2
+    parameter real FT         = 0.00404, // hold feedthrough over track gain, -47.9 dB
+    parameter real TAU_W_NS   = 2.744,
     parameter real OUT_CM     = 2.1,     // output common mode, V
     parameter real STEP_PS    = 0.25
 ) (

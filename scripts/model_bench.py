@@ -10,9 +10,8 @@ import numpy as np
 
 import ac_post
 import sitar_measure as measure
-import sitar_netlist as netlist
 import wake_bench
-from sitar_spice import ROOT, bench_includes, clock_sources, environment, macro_texts, run_deck, run_decks
+from sitar_spice import ROOT, bench_includes, clock_sources, environment, run_deck, run_decks
 
 PERIOD = 100e-12
 RECORD = 64
@@ -20,6 +19,16 @@ FIT_CYCLES = 23
 CHECK_CYCLES = 29
 FIRST_HOLD = 25.06e-9
 READS = (40e-12, 55e-12)
+
+# One clocked run holds both tones: 29/64 until 32 ns, recorded from 25 ns
+# after the start, then 23/64. Both carry 300 mVppd, so the macro's
+# dissipation and temperature stay where the first 25 ns brought them, and
+# the second record starts 1 ns after the change, once the track path has
+# settled electrically. Each tone runs a whole number of cycles in 6.4 ns, so
+# the second starts at phase zero, as in the wake run.
+SWITCH = 32e-9
+FIT_HOLD = 33.06e-9
+TONES_STOP = 39.6e-9
 
 # g and c3 come from a 781 MHz tone with the clock held in track: slow for
 # the track path, fast for the HBTs' heating.
@@ -37,6 +46,18 @@ SETTLING = 0.01
 SWEEP = [cycles for cycles in range(1, 50, 2) if cycles % 5]
 SWEEP_RECORD = 100
 K_PROBE = 2.0
+
+STROBED = """\
+* comparator pair, strobed in hold
+VSTP stp 0 pulse({vdd-1.35} {vdd-1.05} 75p 15p 15p 20p 100p)
+VSTN stn 0 pulse({vdd-1.05} {vdd-1.35} 75p 15p 15p 20p 100p)"""
+
+# The static curve is read with the comparator idle, as the ac and dc benches
+# load the output, which also spares the strobe's time steps.
+IDLE = """\
+* comparator pair, strobe idle
+VSTP stp 0 {vdd-1.35}
+VSTN stn 0 {vdd-1.05}"""
 
 TRACK_CLOCK = """\
 * clock held in track
@@ -71,6 +92,13 @@ let vin = v(inp) - v(inn)
 linearize vout vin
 wrdata track_out.txt vout vin"""
 
+TONES_CONTROL = f"""\
+save v(outp) v(outn)
+tran 0.5p {TONES_STOP} 24n 2p
+let vout = v(outp) - v(outn)
+linearize vout
+wrdata tones_out.txt vout"""
+
 TONE_CONTROL = """\
 save v(outp) v(outn)
 tran 0.5p {stop} 24n 2p
@@ -88,6 +116,23 @@ echo "t_bias_s = $&t_bias"
 echo "t_clk_s = $&t_clk"
 linearize vout
 wrdata wake_out.txt vout"""
+
+
+def tone(frequency):
+    """Source lines of one 300 mVppd tone at the pins."""
+    return "\n".join(f"VIN{side} in{side.lower()}_s 0 dc {{vcm}} sin({{vcm}} {sign}0.15 {frequency} 0 0 0)"
+                     for side, sign in (("P", ""), ("N", "-")))
+
+
+def tone_pair(first, second, switch):
+    """One tone until `switch`, then another; `first` runs whole cycles up to it."""
+    lines = []
+    for side, sign, other in (("P", "", "-"), ("N", "-", "")):
+        node = f"in{side.lower()}"
+        lines += [f"VIN{side} {node}_a 0 dc {{vcm}} sin({{vcm}} {sign}0.15 {first} 0 0 0)",
+                  f"VIN{side}X {node}_b {node}_a sin(0 {other}0.15 {first} {switch} 0 0)",
+                  f"VIN{side}Y {node}_s {node}_b sin(0 {sign}0.15 {second} {switch} 0 0)"]
+    return "\n".join(lines)
 
 
 # fits
@@ -232,9 +277,10 @@ def ac_deck(includes):
     return text.replace(marker, includes)
 
 
-def held(folder, name, cycles):
+def held(folder, name, first_hold, windows=RECORD):
+    """The later read of each hold window of a record."""
     record = measure.read_columns(os.path.join(folder, name), 2)
-    return measure.hold_reads(record[:, 0], record[:, 1], PERIOD, FIRST_HOLD, READS, RECORD)[:, -1]
+    return measure.hold_reads(record[:, 0], record[:, 1], PERIOD, first_hold, READS, windows)[:, -1]
 
 
 def deck_maker():
@@ -244,9 +290,9 @@ def deck_maker():
         template = handle.read()
     includes = bench_includes(header, cells)
 
-    def deck(title, frequency, clock, enables, control, options=""):
-        return template.format(title=title, includes=includes, options=options, frequency=frequency,
-                               clock=clock, enables=enables, control=control)
+    def deck(title, source, clock, enables, control, strobe=STROBED, options=""):
+        return template.format(title=title, includes=includes, options=options, tone=source,
+                               clock=clock, enables=enables, control=control, strobe=strobe)
 
     return deck, includes, cells
 
@@ -254,21 +300,14 @@ def deck_maker():
 def transistor_runs(folder):
     level = wake_bench.vdig()
     deck, includes, cells = deck_maker()
-    texts = macro_texts(cells)
-    with open(os.path.join(ROOT, "benches", "lib", "comparator.sp")) as handle:
-        texts.append(handle.read())
-    subcircuits = netlist.parse_subcircuits(texts)
-    parents = (netlist.instance_paths(subcircuits, "sitar", "xdut")
-               | netlist.instance_paths(subcircuits, "sitar_comparator_pair", "xcmp"))
-    hbts = (netlist.hbt_paths(subcircuits, "sitar", "xdut")
-            + netlist.hbt_paths(subcircuits, "sitar_comparator_pair", "xcmp"))
-    resistive = netlist.resistor_only_nodes(
-        netlist.leaf_devices(subcircuits, "sitar", "xdut", netlist.MACRO_PINS)
-        + netlist.leaf_devices(subcircuits, "sitar_comparator_pair", "xcmp", netlist.COMPARATOR_PINS))
+    _texts, parents, hbts, resistive = wake_bench.bench_nets(cells)
 
     fit_frequency = FIT_CYCLES / (RECORD * PERIOD)
+    check_frequency = CHECK_CYCLES / (RECORD * PERIOD)
+    if abs(check_frequency * SWITCH - round(check_frequency * SWITCH)) > 1e-6:
+        raise measure.MeasureError("the first tone does not end on a whole cycle")
     run_deck(folder, "power_down_op", deck(
-        "power-down operating point", fit_frequency, clock_sources(),
+        "power-down operating point", tone(fit_frequency), clock_sources(),
         wake_bench.POWER_DOWN + wake_bench.thermal_guess(hbts), wake_bench.OPERATING_POINT))
     with open(os.path.join(folder, "power_down_ic.spice"), "w") as handle:
         handle.write(wake_bench.initial_conditions(os.path.join(folder, "power_down_op.txt"),
@@ -276,15 +315,15 @@ def transistor_runs(folder):
 
     decks = [
         ("ac", ac_deck(includes)),
-        ("track", deck("static curve in track", TRACK_CYCLES / (RECORD * PERIOD), TRACK_CLOCK,
-                       ENABLED, TRACK_CONTROL)),
-        ("wake", deck("wake-up from power-down under the tone", fit_frequency, clock_sources(),
-                      WAKING, WAKE_CONTROL.format(stop=WAKE_STOP, half=level / 2), WAKE_OPTIONS)),
+        ("track", deck("static curve in track", tone(TRACK_CYCLES / (RECORD * PERIOD)), TRACK_CLOCK,
+                       ENABLED, TRACK_CONTROL, IDLE)),
+        ("wake", deck("wake-up from power-down under the tone", tone(fit_frequency), clock_sources(),
+                      WAKING, WAKE_CONTROL.format(stop=WAKE_STOP, half=level / 2),
+                      options=WAKE_OPTIONS)),
+        ("tones", deck("29/64 x 10 GHz tone, then 23/64", tone_pair(check_frequency, fit_frequency,
+                                                                      SWITCH),
+                       clock_sources(), ENABLED, TONES_CONTROL)),
     ]
-    for cycles in (FIT_CYCLES, CHECK_CYCLES):
-        decks.append((f"tone{cycles}", deck(f"{cycles}/64 x 10 GHz tone", cycles / (RECORD * PERIOD),
-                                            clock_sources(), ENABLED,
-                                            TONE_CONTROL.format(cycles=cycles, stop=31.5e-9))))
     logs = dict(zip([name for name, _ in decks], run_decks(folder, decks)))
 
     ac = ac_post.figures(folder)
@@ -294,18 +333,19 @@ def transistor_runs(folder):
     y1, y3 = harmonics(track[:, 0], track[:, 1], TRACK_START, window, TRACK_CYCLES, TRACK_POINTS)
     gain, c3, quadrature = static_curve(x1, y1, y3)
 
-    fit_reads = held(folder, f"tone{FIT_CYCLES}_out.txt", FIT_CYCLES)
-    check_reads = held(folder, f"tone{CHECK_CYCLES}_out.txt", CHECK_CYCLES)
+    check_reads = held(folder, "tones_out.txt", FIRST_HOLD)
+    fit_reads = held(folder, "tones_out.txt", FIT_HOLD)
 
     times = measure.read_figures(logs["wake"], ["t_bias_s", "t_clk_s"])
     wake = measure.read_columns(os.path.join(folder, "wake_out.txt"), 2)
-    first = round((times["t_clk_s"] + 0.3e-9 - FIRST_HOLD) / PERIOD)
-    last = int((WAKE_STOP - FIRST_HOLD - READS[-1]) / PERIOD)
+    # window indices count from the fit record's first, whose sine extends back
+    first = round((times["t_clk_s"] + 0.3e-9 - FIT_HOLD) / PERIOD)
+    last = int((WAKE_STOP - FIT_HOLD - READS[-1]) / PERIOD)
     windows = np.arange(first, last)
-    reads = measure.hold_reads(wake[:, 0], wake[:, 1], PERIOD, FIRST_HOLD + first * PERIOD,
+    reads = measure.hold_reads(wake[:, 0], wake[:, 1], PERIOD, FIT_HOLD + first * PERIOD,
                                READS[-1:], windows.size)[:, 0]
     settled, amplitude = settled_sine(fit_reads, FIT_CYCLES)
-    instants = FIRST_HOLD + PERIOD * windows
+    instants = FIT_HOLD + PERIOD * windows
     settle = gain_settle_time(instants, reads, settled(windows), amplitude, SETTLING)
     if settle is None:
         # not settled in the record: the whole record stands as the wake time

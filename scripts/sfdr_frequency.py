@@ -27,7 +27,8 @@ def main():
         parameters, _runs = model_bench.fit(folder)
         deck, _includes, _cells = model_bench.deck_maker()
         decks = [(f"sweep{cycles}",
-                  deck(f"{cycles}/100 x 10 GHz tone", cycles / (WINDOWS * PERIOD), clock_sources(),
+                  deck(f"{cycles}/100 x 10 GHz tone", model_bench.tone(cycles / (WINDOWS * PERIOD)),
+                       clock_sources(),
                        model_bench.ENABLED,
                        model_bench.TONE_CONTROL.format(cycles=f"_sweep{cycles}", stop=STOP)))
                  for cycles in TONES]
@@ -36,9 +37,7 @@ def main():
                                       [(cycles, WINDOWS) for cycles in TONES])
         rows = []
         for cycles in TONES:
-            record = measure.read_columns(os.path.join(folder, f"tone_sweep{cycles}_out.txt"), 2)
-            reads = measure.hold_reads(record[:, 0], record[:, 1], PERIOD, FIRST_HOLD,
-                                       model_bench.READS, WINDOWS)[:, -1]
+            reads = model_bench.held(folder, f"tone_sweep{cycles}_out.txt", FIRST_HOLD, WINDOWS)
             rows.append((cycles / (WINDOWS * PERIOD) / 1e9, measure.sfdr_db(reads, cycles),
                          measure.sfdr_db(model[(cycles, WINDOWS)], cycles)))
     except (measure.MeasureError, OSError) as error:

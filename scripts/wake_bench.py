@@ -146,6 +146,26 @@ def thermal_guess(paths):
     return "".join(f".nodeset v({path}.t)=0\n" for path in paths)
 
 
+def bench_nets(cells):
+    """Netlist texts of the macro and the bench comparator, with what a power-down start needs.
+
+    Returns the texts, the instance paths whose nets take an .ic, every HBT's
+    path for its thermal first guess, and the nets that only resistors touch.
+    """
+    texts = macro_texts(cells)
+    with open(os.path.join(ROOT, "benches", "lib", "comparator.sp")) as handle:
+        texts.append(handle.read())
+    subcircuits = netlist.parse_subcircuits(texts)
+    parents = (netlist.instance_paths(subcircuits, "sitar", "xdut")
+               | netlist.instance_paths(subcircuits, "sitar_comparator_pair", "xcmp"))
+    hbts = (netlist.hbt_paths(subcircuits, "sitar", "xdut")
+            + netlist.hbt_paths(subcircuits, "sitar_comparator_pair", "xcmp"))
+    resistive = netlist.resistor_only_nodes(
+        netlist.leaf_devices(subcircuits, "sitar", "xdut", netlist.MACRO_PINS)
+        + netlist.leaf_devices(subcircuits, "sitar_comparator_pair", "xcmp", netlist.COMPARATOR_PINS))
+    return texts, parents, hbts, resistive
+
+
 def worst_vce(folder, devices, prefix, start, macro_count):
     """Highest Vce of any conducting HBT from `start` on, for the macro and the comparator."""
     worst = {}
@@ -166,20 +186,10 @@ def main():
         level = vdig()
         with open(os.path.join(ROOT, "benches", "wake.sp")) as handle:
             template = handle.read()
-        texts = macro_texts(cells)
-        macro = netlist.bench_hbts(texts)
-        with open(os.path.join(ROOT, "benches", "lib", "comparator.sp")) as handle:
-            texts.append(handle.read())
+        texts, parents, hbts, resistive = bench_nets(cells)
+        macro = netlist.bench_hbts(texts[:-1])
         comparator = netlist.bench_hbts(texts[-1:], "sitar_comparator_pair", "xcmp",
                                         netlist.COMPARATOR_PINS)
-        subcircuits = netlist.parse_subcircuits(texts)
-        parents = (netlist.instance_paths(subcircuits, "sitar", "xdut")
-                   | netlist.instance_paths(subcircuits, "sitar_comparator_pair", "xcmp"))
-        hbts = (netlist.hbt_paths(subcircuits, "sitar", "xdut")
-                + netlist.hbt_paths(subcircuits, "sitar_comparator_pair", "xcmp"))
-        resistive = netlist.resistor_only_nodes(
-            netlist.leaf_devices(subcircuits, "sitar", "xdut", netlist.MACRO_PINS)
-            + netlist.leaf_devices(subcircuits, "sitar_comparator_pair", "xcmp", netlist.COMPARATOR_PINS))
         devices = macro + comparator
         vvp = build_sequencer(folder)
         common = dict(header=header, cells=cells, root=ROOT)

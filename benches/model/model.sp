@@ -9,9 +9,8 @@ VCC vcc 0 {{vdd}}
 VCCB vccb 0 {{vdd}}
 VDDL vddl 0 {{vdig}}
 
-* 300 mVppd tone at the pins from 50 ohm
-VINP inp_s 0 dc {{vcm}} sin({{vcm}} 0.15 {frequency} 0 0 0)
-VINN inn_s 0 dc {{vcm}} sin({{vcm}} -0.15 {frequency} 0 0 0)
+* 300 mVppd at the pins from 50 ohm
+{tone}
 RINP inp_s inp 50
 RINN inn_s inn 50
 
@@ -20,9 +19,7 @@ RINN inn_s inn 50
 XDUT inp inn ckp ckn outp outn iref en_bias en_clk vcc vddl 0 sitar
 XIREF iref vccb 0 bench_iref
 
-* comparator pair, strobed in hold
-VSTP stp 0 pulse({{vdd-1.35}} {{vdd-1.05}} 75p 15p 15p 20p 100p)
-VSTN stn 0 pulse({{vdd-1.05}} {{vdd-1.35}} 75p 15p 15p 20p 100p)
+{strobe}
 XCMP outp outn stp stn vccb 0 sitar_comparator_pair
 
 {enables}

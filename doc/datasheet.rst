@@ -1,0 +1,325 @@
+SITAR datasheet
+===============
+
+SITAR is a 10 GS/s differential track-and-hold hard macro in IHP SG13G2. It
+sits between the gain stage and the comparators of a burst-mode optical
+receiver's ADC, takes a 300 mVppd differential input up to 4.9 GHz, and hands
+the comparators a held sample for half of every 100 ps clock period. It runs
+from one 3.0 to 3.6 V supply plus the 1.2 V logic supply, draws 136 mW while
+running and about 10 uA in power-down, and is woken for each burst by a small
+sequencer on the 100 MHz system clock, which raises READY once the held output
+is within 1% of its settled value.
+
+The input stage is an emitter-coupled pair with capacitive/resistive emitter
+degeneration between split tails, followed per side by a switched emitter
+follower onto a 175 fF hold capacitor, with cross-coupled feed-forward
+capacitors that cancel the hold-mode feedthrough. An output buffer with
+Vbe-modulation cancellation drives the comparators.
+
+Block diagram
+-------------
+
+::
+
+   INP,INN --[term]--[ core: degenerated pair -> R_B -> SEF follower -> C_H ]--[outbuf]-- OUTP,OUTN
+                            |                  C_FF cross-coupled ^     ^ CKT/CKH
+   CKP,CKN ------------------------------------------------[clkbuf: CML, CML, EF]
+   IREF ---[bias: cascoded npn reference, hv NMOS helper, npn mirrors, hv cascodes, power-down switches]--- every tail
+                   EN_BIAS, EN_CLK (1.2 V) ^
+   CLK100, REQ, READY_CYCLES ---[sitar_seq]--- EN_BIAS, EN_CLK, READY
+
+The macro (ip/sitar.sp) contains five blocks: the 100 ohm input termination
+(sitar_term), the core with the input pair and both samplers (sitar_core, the
+drawn block, shown below), the output buffer (sitar_outbuf), the clock buffer
+(sitar_clkbuf) and the bias block with its power-down switches and level
+shifters (sitar_bias). The sequencer (rtl/sitar_seq.sv) is synthesised
+separately into the system's logic.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 30 44
+
+   * - Pin
+     - Dir.
+     - Level
+     - Notes
+   * - INP, INN
+     - in
+     - common mode VCC - 0.3 V, 300 mVppd full scale
+     - DC-coupled from a CML driver. 100 ohm differential termination to a
+       centre tap that is AC-returned to VCC, so the driver sets the common
+       mode.
+   * - CKP, CKN
+     - in
+     - CML, common mode VCC - 0.3 V, 300 mV per side
+     - 10 GHz, 100 ohm termination. The samplers track while CKP is high.
+   * - OUTP, OUTN
+     - out
+     - common mode about VCC - 1.2 V, about 250 mVppd at full scale
+     - Drives a comparator pair of about 100 fF per side with wiring. The
+       sample is held from about 20 to 55 ps after CKP falls at the pins.
+   * - IREF
+     - in
+     - 100 uA into the pin
+     - Reference current. The macro opens the pin in power-down, so the source
+       needs compliance (a mirror, not an ideal source).
+   * - EN_BIAS, EN_CLK
+     - in
+     - 1.2 V CMOS
+     - From the sequencer. Level-shifted inside the bias block.
+   * - VCC
+     - supply
+     - 3.0 to 3.6 V
+     - 
+   * - VDDL
+     - supply
+     - 1.08 to 1.32 V
+     - Feeds only the input side of the level shifters.
+   * - VEE
+     - supply
+     - 0 V
+     - 
+
+The sequencer's pins:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 74
+
+   * - Pin
+     - Dir.
+     - Notes
+   * - clk
+     - in
+     - 100 MHz system clock.
+   * - rst_n
+     - in
+     - Asynchronous reset, active low. Every output is low out of reset.
+   * - req
+     - in
+     - Asynchronous request, through a two-flop synchronizer.
+   * - ready_cycles[3:0]
+     - in
+     - Static count of clock cycles from EN_BIAS to READY. 0 and 1 give 2.
+   * - bias_en, clk_en
+     - out
+     - Registered, to EN_BIAS and EN_CLK.
+   * - ready
+     - out
+     - Registered. High while the held output is valid.
+
+Default conditions
+------------------
+
+Unless a figure says otherwise: VCC 3.3 V, VDDL 1.2 V, 27 C, typical process
+(tt), IREF 100 uA from a PMOS mirror, a 300 mVppd tone at the pins from a
+50 ohm source per side, a 10 GHz clock from 50 ohm with 20 ps edges, and the
+bench's comparator pair (cascoded npn preamplifier and latch, strobed in hold)
+as the load. The corners are tt, ss_cold (ss, 3.0 V, -40 C, slow resistors,
+capacitors and HBTs), ss_hot (the same at 85 C) and ff_hot (ff, 3.6 V, 85 C,
+fast resistors and HBTs with slow capacitors).
+
+Modes and sequencing
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 10 66
+
+   * - Mode
+     - EN_BIAS
+     - EN_CLK
+     - State
+   * - power-down
+     - 0
+     - 0
+     - IREF is open, every tail is off, and the hold nodes and clock followers
+       are pulled to VCC. About 10 uA from VCC.
+   * - bias on
+     - 1
+     - 0
+     - Tails on, the clock buffer's followers parked high, so both samplers
+       follow the input. The signal path heats to its running dissipation.
+   * - run
+     - 1
+     - 1
+     - Clocked at 10 GHz. The output is valid once READY is high.
+
+The sequencer releases EN_BIAS at the first clock edge after the synchronized
+request (two to three cycles after req rises), EN_CLK one cycle later, and
+READY max(ready_cycles, 2) cycles after EN_BIAS. When req falls, READY and
+EN_CLK fall at the next edge after the synchronized request and EN_BIAS one
+edge later, so the clock followers are parked before the tails turn off. A
+request that falls and returns during the count or the shutdown takes the
+macro through at least one cycle of power-down before EN_BIAS rises again, and
+the count restarts from zero. With the default count (0, 1 or 2) READY rises
+20 ns after EN_BIAS, and the held output is within 1% of its settled value
+14.7 to 17.7 ns after EN_BIAS on transistors at the four corners [CI], so the
+default leaves at least 2.3 ns of margin. Set ready_cycles to 3 or more for
+more margin.
+
+.. figure:: figures/wake_up.png
+   :width: 600
+
+   Wake-up from power-down at tt with 75 mV static at the pins, then a
+   power-down entry by req (extracted core, sequencer in co-simulation). Drawn
+   by ``make figures`` (scripts/plot_datasheet.py) from the wake bench run
+   recorded in doc/runs/figures.txt.
+
+Performance
+-----------
+
+Each figure names its run. [CI] is the last full ``signoff run`` of the macro's
+configuration, in which every bench simulates the core as extracted from its
+drawn layout and the other four blocks as schematics. [SCH] is ``make
+schematic`` (doc/runs/schematic.txt), the same benches with the core as its
+schematic. [MOD] is the model bench in the same full run: the real-number model
+with the parameters fitted at that corner, over 20 tones from 0.1 to 4.9 GHz
+and at the 29/64 tone. Limits are the specification's.
+
+RESULTS_TABLE
+
+Offset and gain are untrimmed. Over the 10 fixed-seed mismatch samples at tt
+[CI] the input-referred offset spans -32.1 to +27.3 mV with a sigma of
+18.6 mV, and the static gain (pins to OUTP - OUTN) has a relative sigma of
+1.66% about 0.84. The design target for the offset sigma, 10 mV, is not met.
+The system's offset calibration is expected to take it.
+
+Noise is an estimate from ngspice's .noise of the track path with the clock
+held in track [NOISE]: ngspice's devices are silent in transient and it has no
+periodic noise analysis, so the noise of the clocked circuit is not simulated.
+At tt, with the extracted core, the output noise from 1 MHz to 5 GHz is
+437 uV rms, or 529 uV referred to the pins (46.0 dB SNR for a full-scale sine),
+and 745 uV (43.1 dB) to 10 GHz. The kT/C noise of the two 175 fF hold
+capacitors is 312 uV referred to the pins (50.6 dB). With about 30 GHz of track
+bandwidth, noise above 5 GHz folds into the samples, so 43 dB is the better
+guide. The output buffer's load resistors are the largest contributors.
+
+Main curves
+-----------
+
+.. figure:: figures/track_response.png
+   :width: 600
+
+   Track-mode response from the 50 ohm source at the four corners, extracted
+   core, normalised to its low-frequency gain. Drawn by ``make figures`` from
+   the ac bench's step runs recorded in doc/runs/figures.txt.
+
+.. figure:: figures/sfdr_frequency.png
+   :width: 600
+
+   SFDR of the held samples against input frequency at tt, 300 mVppd:
+   transistors with the extracted core at six tones, and the model with the
+   parameters that the same run fitted. Drawn by ``make figures`` from
+   doc/runs/sfdr_frequency.txt (``make sfdr-frequency``).
+
+.. figure:: figures/hold_feedthrough.png
+   :width: 600
+
+   Hold-mode feedthrough at tt: a 5 GHz tone tracked for 20 clock cycles, then
+   1 ns with the clock stopped in hold (extracted core). The lower panel is the
+   held output less its droop line. Drawn by ``make figures`` from the ac bench
+   run recorded in doc/runs/figures.txt.
+
+.. figure:: figures/sitar_core_layout.png
+   :width: 600
+
+   The drawn core (layout/sitar_core.py): the input pair as a common-centroid
+   row at the bottom, the two samplers mirrored about the centre line, and the
+   hold capacitor units interleaved at the top. Drawn by ``make
+   layout-figure``.
+
+Real-number model
+-----------------
+
+rtl/sitar_model.sv models the macro in SystemVerilog with real-valued pins, so
+a system simulation runs without an analog simulator. The differential input
+passes a pole and the static curve u = g (x + c3 x^3). In track each held value
+follows dh/dt = (u - h)/tau with tau = tau0 (1 + k h^2), which is even in the
+differential signal, and in hold it keeps its value plus f_t times the input's
+change since the hold began. After EN_BIAS the gain rises as 1 - exp(-t/tau_w).
+The pole and tau0 are equal and together give the measured track bandwidth.
+The macro tracks while CKP > CKN, and also while EN_CLK is low with EN_BIAS
+high, as the transistors do.
+
+The model bench (``model``) fits every parameter at each corner from runs of
+the whole macro with the extracted core: g and c3 from a 781 MHz tone with the
+clock held in track, the bandwidth from the ac bench's small step, f_t from its
+hold run, tau_w from a wake-up run from power-down under a 23/64 tone, and k so
+that the model's third harmonic at the 23/64 tone has the transistors'
+magnitude. The 29/64 tone is the check. The defaults in the module are the tt
+fit.
+
+MODEL_TABLE
+
+At tt and ff_hot the model reads within 1.5 dB of the transistors at 29/64.
+At ss_cold and ss_hot it reads 5.0 and 6.5 dB low, which misses the
+specification's 3 dB: the transistors' held third harmonic falls by about
+5 dB from 23/64 to 29/64 at the slow corners, through an in-phase term that
+arises in the samplers, and the model's static c3 and even track time
+constant have no such term. The model is therefore pessimistic near Nyquist at
+the slow corners. The design notes give the diagnosis and the three fits that
+were tried. Across frequency at tt [SWEEP]:
+
+SWEEP_TABLE
+
+Emitter-degeneration zero
+-------------------------
+
+The input pair's emitters are split and bridged by R_ED (110 ohm) and C_ED
+(17.6 fF). The zero at 1/(R_ED C_ED) is placed on the collector pole
+R_C C_X, which widens the stage's bandwidth by about 1 + g_m R_ED/2 at the
+cost of the same factor of gain, and the gain is made up in the output buffer.
+The recorded run [ED] (``make ed-zero``, schematic core at tt, copies of the
+core with only C_ED changed) shows what the zero buys:
+
+.. list-table::
+   :header-rows: 1
+
+   * - C_ED
+     - Input stage at 20 GHz
+     - Input stage at 40 GHz
+     - Macro track bandwidth
+   * - 17.6 fF (design, zero on the pole)
+     - +0.12 dB
+     - -0.18 dB
+     - 35.1 GHz
+   * - 8.8 fF (zero above the pole)
+     - -0.19 dB
+     - -0.90 dB
+     - 33.0 GHz
+   * - none
+     - -0.41 dB
+     - -1.45 dB
+     - 31.6 GHz
+   * - 35.1 fF (zero below the pole)
+     - +0.90 dB
+     - +1.41 dB
+     - 40.1 GHz, with 0.9 dB of peaking
+
+The stage levels are relative to its low-frequency gain, from the pins to the
+collectors. Without C_ED the macro loses only 10% of its bandwidth, because the
+tail cascodes' drain capacitance (39 fF per side) still bridges the emitters
+through the tails' common node and keeps part of the zero. Doubling C_ED moves
+the zero below the pole and peaks the response, which widens the bandwidth but
+spoils the step response. The design value keeps the stage flat within 0.2 dB
+to 40 GHz.
+
+.. figure:: figures/ed_zero_stage.png
+   :width: 600
+
+   Input-stage response (pins to collectors) for the four values of C_ED, tt,
+   schematic core. Drawn by ``make ed-zero``.
+
+Integration notes
+-----------------
+
+The input termination has no DC path, so the driver must set the input
+common mode (VCC - 0.3 V). The clock must run before READY is trusted, which
+the sequencer's minimum count of 2 ensures. IREF must come from a source with
+compliance, because the macro opens the pin in power-down. Every HBT in the
+macro keeps its collector-emitter voltage at or below 1.5 V through wake-up,
+run and power-down entry, and every base has a DC path in power-down [CI].

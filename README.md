@@ -58,24 +58,25 @@ The rows of the real-number model, the sequencer's own bench and its flow are no
 |---|---|
 | ip/ | one hand-written SPICE subcircuit per block, and the top level ip/sitar.sp that connects them |
 | layout/ | the klayout.db script that draws the core (sitar_core) and the script that plots it |
-| rtl/ | the power-up sequencer, sitar_seq.sv |
-| benches/ | ngspice testbenches, the wake deck that its command fills in, the comparator pair that loads the output, and the bench's reference-current mirror |
-| benches/records/ | the configuration of the recorded runs outside the locked corners |
-| scripts/ | measurement scripts (Python with numpy) and the command benches |
+| rtl/ | the power-up sequencer, sitar_seq.sv, and the real-number model of the macro, sitar_model.sv |
+| flow/ | the sequencer's settings, constraints and timing script for the stock OpenROAD flow |
+| benches/ | ngspice testbenches, the templates that the command benches fill in, the comparator pair that loads the output, the bench's reference-current mirror, and the SystemVerilog testbenches of the model (benches/model/) and the sequencer (benches/logic/) |
+| benches/records/ | the configurations of the recorded runs outside the locked corners |
+| scripts/ | measurement scripts (Python with numpy), the command benches and the datasheet's plotting script |
 | tests/ | tests of the measurement scripts; inputs written here are in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configurations (the macro and the drawn core), the locked limits and the pending list |
-| doc/ | design review, design notes, recorded runs and figures |
+| doc/ | datasheet, design review, design notes, recorded runs and figures |
 
 ## Setting up
 
-The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, KLayout with its Python module, Magic and Netgen. `signoff` is the project's sign-off tool: its last line `SIGNOFF PASS` is the only sign-off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, KLayout with its Python module, Magic, Netgen, and OpenROAD with the OpenROAD-flow-scripts in `$FLOW_HOME` (platform ihp-sg13g2). `signoff` is the project's sign-off tool: its last line `SIGNOFF PASS` is the only sign-off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
 ```
 python3 -m pip install numpy pytest klayout
 make
 ```
 
-`make` compiles the sequencer and draws the core into build/gds/sitar_core.gds; the GDS is not committed.
+`make` compiles the sequencer and draws the core into build/gds/sitar_core.gds; the GDS is not committed. The datasheet's plotting script also needs matplotlib (`python3 -m pip install matplotlib`); CI does not draw the figures.
 
 ## Running
 
@@ -91,4 +92,17 @@ The test command runs the measurement tests and `signoff run` on every configura
 make check
 ```
 
-`make crossed`, `make level-shift` and `make overrange` are recorded runs outside the locked corners, on the extracted core. Their output is kept in doc/runs/ with a hash of the netlist and corner header of every run. `make layout-figure` redraws doc/figures/sitar_core_layout.png from the GDS.
+Recorded runs outside CI keep their output in doc/runs/, with a hash of the netlist and corner header of every run:
+
+| Target | Run |
+|---|---|
+| `make crossed` | crossed corners (supply, temperature and process pulled apart), extracted core |
+| `make level-shift` | the level shifters at VDDL 1.08 V with VCC 3.6 V, sf, -40 C |
+| `make overrange` | twice full scale at the pins, tt, ss_cold and ff_hot |
+| `make sfdr-frequency` | SFDR against input frequency at tt, transistors with the extracted core beside the model fitted in the same run |
+| `make schematic` | the ac, sfdr, dc and pd benches with the core as schematic, the datasheet's schematic column |
+| `make noise` | noise estimate from .noise with the clock held in track |
+| `make ed-zero` | the input stage and the macro with C_ED moved off the collector pole, schematic core |
+| `make figures` | the runs behind the datasheet's curves, then doc/figures/*.png (scripts/plot_datasheet.py) |
+
+`make layout-figure` redraws doc/figures/sitar_core_layout.png from the GDS.
