@@ -393,9 +393,11 @@ delay, which is in quadrature. Along the line that k spans the model's third
 harmonic can drop only to 0.97 of its static value, so no k brings the 29/64
 tone within 3 dB at the slow corners.
 
-Three fits were tried, all on the same transistor records (tt and ss_cold,
-ss_hot, ff_hot of the model bench runs with the extracted core, model runs in
-Icarus):
+Three fits were tried on the same transistor records (the model bench's runs
+with the extracted core at the four corners, in its first form with the two
+tones in separate runs, and the model in Icarus). The kept fit was then run
+again in the bench's final form, with both tones in one run, and gave 1.50,
+4.96, 6.55 and 1.42 dB.
 
 .. list-table::
    :header-rows: 1
