@@ -178,7 +178,9 @@ drawn layout and the other four blocks as schematics. [SCH] is ``make
 schematic`` (doc/runs/schematic.txt), the same benches with the core as its
 schematic. [MOD] is the model bench in the same full run: the real-number model
 with the parameters fitted at that corner, over 20 tones from 0.1 to 4.9 GHz
-and at the 29/64 tone. Limits are the specification's.
+and at the 29/64 tone. The recorded runs are [SWEEP] (``make sfdr-frequency``,
+doc/runs/sfdr_frequency.txt), [NOISE] (``make noise``, doc/runs/noise.txt) and
+[ED] (``make ed-zero``, doc/runs/ed_zero.txt). Limits are the specification's.
 
 RESULTS_TABLE
 
@@ -253,7 +255,69 @@ that the model's third harmonic at the 23/64 tone has the transistors'
 magnitude. The 29/64 tone is the check. The defaults in the module are the tt
 fit.
 
-MODEL_TABLE
+.. list-table:: Model parameters and the model against the transistors [MOD]
+   :header-rows: 1
+
+   * - 
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - g
+     - 0.836
+     - 0.844
+     - 0.823
+     - 0.818
+   * - c3 (1/V^2)
+     - -0.115
+     - -0.066
+     - -0.119
+     - -0.185
+   * - track bandwidth (GHz)
+     - 30.1
+     - 26.9
+     - 22.1
+     - 34.0
+   * - k (1/V^2)
+     - -0.52
+     - -0.29
+     - -0.55
+     - -0.88
+   * - f_t (dB)
+     - -47.9
+     - -48.0
+     - -47.1
+     - -45.9
+   * - tau_w (ns)
+     - 2.74
+     - 2.74
+     - 2.83
+     - 2.81
+   * - SFDR at 23/64, transistors / model (dB)
+     - 64.8 / 64.3
+     - 69.2 / 69.2
+     - 65.9 / 64.4
+     - 60.9 / 60.1
+   * - SFDR at 29/64, transistors / model (dB)
+     - 66.1 / 64.6
+     - 74.5 / 69.6
+     - 71.5 / 64.9
+     - 61.7 / 60.3
+   * - gap at 29/64 (dB, at most 3)
+     - 1.50
+     - 4.96 (missed)
+     - 6.55 (missed)
+     - 1.42
+   * - model's lowest SFDR, 0.1 to 4.9 GHz (dB, at least 38)
+     - 63.8
+     - 68.5
+     - 63.4
+     - 59.6
+
+tau_w is fitted so that the model's gain reaches 1% of its settled value
+when the transistors' held output does under the 23/64 tone (12.6 to 13.0 ns
+after EN_BIAS). That is earlier than the wake row's 14.7 to 17.7 ns, which is
+read with a static input and includes the slow thermal drift of the offset.
 
 At tt and ff_hot the model reads within 1.5 dB of the transistors at 29/64.
 At ss_cold and ss_hot it reads 5.0 and 6.5 dB low, which misses the
@@ -264,7 +328,36 @@ constant have no such term. The model is therefore pessimistic near Nyquist at
 the slow corners. The design notes give the diagnosis and the three fits that
 were tried. Across frequency at tt [SWEEP]:
 
-SWEEP_TABLE
+.. list-table:: SFDR against input frequency at tt, 300 mVppd, transistors with the extracted core and the model fitted in the same run [SWEEP]
+   :header-rows: 1
+
+   * - Tone (GHz)
+     - 0.1
+     - 0.9
+     - 1.9
+     - 2.9
+     - 3.9
+     - 4.9
+   * - Transistors (dB)
+     - 64.4
+     - 64.3
+     - 64.2
+     - 64.3
+     - 65.2
+     - 66.9
+   * - Model (dB)
+     - 63.8
+     - 63.8
+     - 63.9
+     - 64.1
+     - 64.4
+     - 64.7
+
+Below 3 GHz the two agree within 0.7 dB, because the static c3 sets both. Above
+it the transistors improve by 2.6 dB towards Nyquist while the model stays
+within 1 dB of its static value, the same in-phase term as at the slow
+corners, so the difference grows to 2.1 dB at 4.9 GHz. No tone differs by
+more than 3 dB at tt, and the model was not refitted to this table.
 
 Emitter-degeneration zero
 -------------------------

@@ -17,30 +17,31 @@ PERIOD = 100e-12
 RECORD = 64
 FIT_CYCLES = 23
 CHECK_CYCLES = 29
-FIRST_HOLD = 25.06e-9
 READS = (40e-12, 55e-12)
 
-# One clocked run holds both tones: 29/64 until 32 ns, recorded from 25 ns
-# after the start, then 23/64. Both carry 300 mVppd, so the macro's
-# dissipation and temperature stay where the first 25 ns brought them, and
-# the second record starts 1 ns after the change, once the track path has
-# settled electrically. Each tone runs a whole number of cycles in 6.4 ns, so
-# the second starts at phase zero, as in the wake run.
-SWITCH = 32e-9
-FIT_HOLD = 33.06e-9
-TONES_STOP = 39.6e-9
+# single tones from the running operating point, recorded from 25 ns
+FIRST_HOLD = 25.06e-9
+
+# One clocked run from the power-down state under the sequencer's timing
+# gives tau_w and both tone records. EN_BIAS rises at 0.5 ns and EN_CLK at
+# 10.5 ns with the 23/64 tone present, whose record starts 28 ns after the
+# clock, once the macro has settled thermally. At 44.8 ns, a whole number of
+# cycles, the tone changes to 29/64 at the same 300 mVppd, so the dissipation
+# stays put, and its record starts 1 ns later, once the track path has
+# settled electrically.
+BIAS_ON = 0.5e-9
+CLOCK_ON = 10.5e-9
+FIT_HOLD = 38.36e-9
+SWITCH = 44.8e-9
+CHECK_HOLD = 45.86e-9
+CLOCKED_STOP = 52.4e-9
+SETTLING = 0.01
 
 # g and c3 come from a 781 MHz tone with the clock held in track: slow for
 # the track path, fast for the HBTs' heating.
 TRACK_CYCLES = 5
 TRACK_START = 25e-9
 TRACK_POINTS = 3200
-
-# sequencer timing from the power-down state, as in the wake bench
-BIAS_ON = 0.5e-9
-CLOCK_ON = 10.5e-9
-WAKE_STOP = 30.5e-9
-SETTLING = 0.01
 
 # 20 coherent tones from 0.1 to 4.9 GHz over 100 held samples
 SWEEP = [cycles for cycles in range(1, 50, 2) if cycles % 5]
@@ -81,7 +82,9 @@ REC en_clk_d en_clk 100
 .include power_down_ic.spice"""
 
 # With reltol=1e-4 the time step collapsed as the tails turned on, and gear
-# stalled on the parked switch, as in the wake bench.
+# stalled on the parked switch, as in the wake bench. At tt the 29/64 record
+# of this run reads 0.5 dB below the sfdr bench's (gear at 1e-4, from the
+# running operating point) and the 23/64 record 0.1 dB below.
 WAKE_OPTIONS = ".option reltol=1e-3 method=trap"
 
 TRACK_CONTROL = """\
@@ -92,13 +95,6 @@ let vin = v(inp) - v(inn)
 linearize vout vin
 wrdata track_out.txt vout vin"""
 
-TONES_CONTROL = f"""\
-save v(outp) v(outn)
-tran 0.5p {TONES_STOP} 24n 2p
-let vout = v(outp) - v(outn)
-linearize vout
-wrdata tones_out.txt vout"""
-
 TONE_CONTROL = """\
 save v(outp) v(outn)
 tran 0.5p {stop} 24n 2p
@@ -106,16 +102,16 @@ let vout = v(outp) - v(outn)
 linearize vout
 wrdata tone{cycles}_out.txt vout"""
 
-WAKE_CONTROL = """\
+CLOCKED_CONTROL = f"""\
 save v(outp) v(outn) v(en_bias) v(en_clk)
-tran 2p {stop} 0 2p
+tran 0.5p {CLOCKED_STOP} 0 2p
 let vout = v(outp) - v(outn)
-meas tran t_bias when v(en_bias)={half} rise=1
-meas tran t_clk when v(en_clk)={half} rise=1
+meas tran t_bias when v(en_bias)={{half}} rise=1
+meas tran t_clk when v(en_clk)={{half}} rise=1
 echo "t_bias_s = $&t_bias"
 echo "t_clk_s = $&t_clk"
 linearize vout
-wrdata wake_out.txt vout"""
+wrdata clocked_out.txt vout"""
 
 
 def tone(frequency):
@@ -304,7 +300,7 @@ def transistor_runs(folder):
 
     fit_frequency = FIT_CYCLES / (RECORD * PERIOD)
     check_frequency = CHECK_CYCLES / (RECORD * PERIOD)
-    if abs(check_frequency * SWITCH - round(check_frequency * SWITCH)) > 1e-6:
+    if abs(fit_frequency * SWITCH - round(fit_frequency * SWITCH)) > 1e-6:
         raise measure.MeasureError("the first tone does not end on a whole cycle")
     run_deck(folder, "power_down_op", deck(
         "power-down operating point", tone(fit_frequency), clock_sources(),
@@ -317,12 +313,9 @@ def transistor_runs(folder):
         ("ac", ac_deck(includes)),
         ("track", deck("static curve in track", tone(TRACK_CYCLES / (RECORD * PERIOD)), TRACK_CLOCK,
                        ENABLED, TRACK_CONTROL, IDLE)),
-        ("wake", deck("wake-up from power-down under the tone", tone(fit_frequency), clock_sources(),
-                      WAKING, WAKE_CONTROL.format(stop=WAKE_STOP, half=level / 2),
-                      options=WAKE_OPTIONS)),
-        ("tones", deck("29/64 x 10 GHz tone, then 23/64", tone_pair(check_frequency, fit_frequency,
-                                                                      SWITCH),
-                       clock_sources(), ENABLED, TONES_CONTROL)),
+        ("clocked", deck("wake-up from power-down under 23/64 x 10 GHz, then 29/64",
+                         tone_pair(fit_frequency, check_frequency, SWITCH), clock_sources(),
+                         WAKING, CLOCKED_CONTROL.format(half=level / 2), options=WAKE_OPTIONS)),
     ]
     logs = dict(zip([name for name, _ in decks], run_decks(folder, decks)))
 
@@ -333,23 +326,23 @@ def transistor_runs(folder):
     y1, y3 = harmonics(track[:, 0], track[:, 1], TRACK_START, window, TRACK_CYCLES, TRACK_POINTS)
     gain, c3, quadrature = static_curve(x1, y1, y3)
 
-    check_reads = held(folder, "tones_out.txt", FIRST_HOLD)
-    fit_reads = held(folder, "tones_out.txt", FIT_HOLD)
+    fit_reads = held(folder, "clocked_out.txt", FIT_HOLD)
+    check_reads = held(folder, "clocked_out.txt", CHECK_HOLD)
 
-    times = measure.read_figures(logs["wake"], ["t_bias_s", "t_clk_s"])
-    wake = measure.read_columns(os.path.join(folder, "wake_out.txt"), 2)
-    # window indices count from the fit record's first, whose sine extends back
+    # wake: reads from the clock's start until the fit record begins, against
+    # its sine, whose window indices count from the record's first
+    times = measure.read_figures(logs["clocked"], ["t_bias_s", "t_clk_s"])
+    record = measure.read_columns(os.path.join(folder, "clocked_out.txt"), 2)
     first = round((times["t_clk_s"] + 0.3e-9 - FIT_HOLD) / PERIOD)
-    last = int((WAKE_STOP - FIT_HOLD - READS[-1]) / PERIOD)
-    windows = np.arange(first, last)
-    reads = measure.hold_reads(wake[:, 0], wake[:, 1], PERIOD, FIT_HOLD + first * PERIOD,
+    windows = np.arange(first, 0)
+    reads = measure.hold_reads(record[:, 0], record[:, 1], PERIOD, FIT_HOLD + first * PERIOD,
                                READS[-1:], windows.size)[:, 0]
     settled, amplitude = settled_sine(fit_reads, FIT_CYCLES)
     instants = FIT_HOLD + PERIOD * windows
     settle = gain_settle_time(instants, reads, settled(windows), amplitude, SETTLING)
     if settle is None:
-        # not settled in the record: the whole record stands as the wake time
-        print("note: held output not within 1% of the settled tone by the end of the wake run")
+        # not settled before the record: the whole wake stands as the wake time
+        print("note: held output not within 1% of the settled tone before the fit record")
         settle = instants[-1]
     wake_gain = settle - times["t_bias_s"]
 
