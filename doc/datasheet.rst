@@ -182,7 +182,208 @@ and at the 29/64 tone. The recorded runs are [SWEEP] (``make sfdr-frequency``,
 doc/runs/sfdr_frequency.txt), [NOISE] (``make noise``, doc/runs/noise.txt) and
 [ED] (``make ed-zero``, doc/runs/ed_zero.txt). Limits are the specification's.
 
-RESULTS_TABLE
+.. list-table:: Performance at each corner
+   :header-rows: 1
+   :widths: 30 10 15 15 15 15
+
+   * - Figure
+     - Corner
+     - Schematic [SCH]
+     - Extracted core [CI]
+     - Model [MOD]
+     - Limit
+   * - Track bandwidth (GHz)
+     - tt
+     - 35.1
+     - 30.1
+     - 30.1
+     - at least 10
+   * -
+     - ss_cold
+     - 31.4
+     - 26.9
+     - 26.9
+     -
+   * -
+     - ss_hot
+     - 25.4
+     - 22.1
+     - 22.1
+     -
+   * -
+     - ff_hot
+     - 39.1
+     - 34.0
+     - 34.0
+     -
+   * - SFDR at 4.53 GHz (dB)
+     - tt
+     - 64.4
+     - 66.1
+     - MOD_tt
+     - at least 40
+   * -
+     - ss_cold
+     - 71.0
+     - 74.5
+     - MOD_ss_cold
+     -
+   * -
+     - ss_hot
+     - 69.5
+     - 71.5
+     - MOD_ss_hot
+     -
+   * -
+     - ff_hot
+     - 60.6
+     - 61.7
+     - MOD_ff_hot
+     -
+   * - SFDR, 10 mismatch samples (dB)
+     - tt
+     - not run
+     - 62.0 to 67.6
+     -
+     - at least 40
+   * - Lowest SFDR, 0.1 to 4.9 GHz (dB)
+     - tt
+     -
+     -
+     - MIN_tt
+     - at least 38 (model)
+   * -
+     - ss_cold
+     -
+     -
+     - MIN_ss_cold
+     -
+   * -
+     - ss_hot
+     -
+     -
+     - MIN_ss_hot
+     -
+   * -
+     - ff_hot
+     -
+     -
+     - MIN_ff_hot
+     -
+   * - Held SINAD at 4.53 GHz (dB)
+     - tt
+     - 49.6
+     - 50.6
+     -
+     - at least 30
+   * -
+     - ss_cold
+     - 48.2
+     - 47.9
+     -
+     -
+   * -
+     - ss_hot
+     - 41.5
+     - 40.7
+     -
+     -
+   * -
+     - ff_hot
+     - 49.7
+     - 50.2
+     -
+     -
+   * - Feedthrough at 5 GHz (dB)
+     - tt
+     - -47.0
+     - -47.9
+     - -47.9
+     - at most -34
+   * -
+     - ss_cold
+     - -47.2
+     - -48.0
+     - -48.0
+     -
+   * -
+     - ss_hot
+     - -46.2
+     - -47.1
+     - -47.1
+     -
+   * -
+     - ff_hot
+     - -43.3
+     - -45.9
+     - -45.9
+     -
+   * - Wake-up to 1% (ns)
+     - tt
+     - not run
+     - 17.7
+     - WAKE_tt
+     - at most 20
+   * -
+     - ss_cold
+     - not run
+     - 14.7
+     - WAKE_ss_cold
+     -
+   * -
+     - ss_hot
+     - not run
+     - 17.3
+     - WAKE_ss_hot
+     -
+   * -
+     - ff_hot
+     - not run
+     - 15.6
+     - WAKE_ff_hot
+     -
+   * - Active power (mW)
+     - tt
+     - 136.2
+     - 136.2
+     -
+     - at most 180
+   * - Power-down current at 85 C, 3.6 V (uA)
+     - tt
+     - 9.2
+     - 9.2
+     -
+     - at most 50
+   * -
+     - ss_cold
+     - 11.1
+     - 11.1
+     -
+     -
+   * -
+     - ss_hot
+     - 11.1
+     - 11.1
+     -
+     -
+   * -
+     - ff_hot
+     - 8.8
+     - 8.8
+     -
+     -
+   * - Highest conducting Vce (V)
+     - all
+     - not run
+     - 1.476 (tt)
+     -
+     - at most 1.5
+   * - Phase margin of the bias loop (deg)
+     - all
+     - not run
+     - 74.4 (ff_hot)
+     -
+     - at least 45
 
 Offset and gain are untrimmed. Over the 10 fixed-seed mismatch samples at tt
 [CI] the input-referred offset spans -32.1 to +27.3 mV with a sigma of
@@ -249,11 +450,13 @@ high, as the transistors do.
 
 The model bench (``model``) fits every parameter at each corner from runs of
 the whole macro with the extracted core: g and c3 from a 781 MHz tone with the
-clock held in track, the bandwidth from the ac bench's small step, f_t from its
-hold run, tau_w from a wake-up run from power-down under a 23/64 tone, and k so
-that the model's third harmonic at the 23/64 tone has the transistors'
-magnitude. The 29/64 tone is the check. The defaults in the module are the tt
-fit.
+clock held in track, the bandwidth from the ac bench's small step and f_t from
+its hold run. One clocked run from the power-down state, with the enables at
+the sequencer's timing and the 23/64 tone at the pins, gives tau_w from the
+wake-up and, once the macro has settled thermally, the 23/64 record to which k
+is fitted (the model's third harmonic takes the transistors' magnitude). The
+tone then changes to 29/64 at the same amplitude, and its record is the check.
+The defaults in the module are the tt fit.
 
 .. list-table:: Model parameters and the model against the transistors [MOD]
    :header-rows: 1

@@ -82,9 +82,11 @@ REC en_clk_d en_clk 100
 .include power_down_ic.spice"""
 
 # With reltol=1e-4 the time step collapsed as the tails turned on, and gear
-# stalled on the parked switch, as in the wake bench. At tt the 29/64 record
-# of this run reads 0.5 dB below the sfdr bench's (gear at 1e-4, from the
-# running operating point) and the 23/64 record 0.1 dB below.
+# stalled on the parked switch, as in the wake bench. The records of this run
+# read 0.3 to 1.3 dB below the sfdr bench's (gear at 1e-4, from the running
+# operating point) at 29/64; at tt and ff_hot the trapezoidal rule at 1e-4
+# gave the same records within 0.01 dB, so the difference is not the
+# tolerance.
 WAKE_OPTIONS = ".option reltol=1e-3 method=trap"
 
 TRACK_CONTROL = """\
