@@ -370,9 +370,10 @@ Model agreement at the slow corners
 The model bench fits g and c3 in track at 781 MHz, the bandwidth and the
 feedthrough from the ac deck, tau_w from a wake run under the 23/64 tone, and
 k so that the model's third harmonic at 23/64 matches the transistors'. At the
-29/64 check tone the model then reads 1.4 to 1.5 dB below the transistors at
-tt and ff_hot, but 5.0 dB below at ss_cold and 6.5 dB below at ss_hot, against
-the specification's 3 dB.
+29/64 check tone the model then reads 1.0 to 1.2 dB below the transistors at
+tt and ff_hot, but 3.9 dB below at ss_cold and 5.3 dB below at ss_hot, against
+the specification's 3 dB (model bench in its final form, scratch run of all
+four corners with the extracted core).
 
 The cause is a term of the transistors that the model has no place for. At
 ss_cold the held third harmonic at the output falls from -69.3 dBc at 23/64 to
@@ -395,9 +396,7 @@ tone within 3 dB at the slow corners.
 
 Three fits were tried on the same transistor records (the model bench's runs
 with the extracted core at the four corners, in its first form with the two
-tones in separate runs, and the model in Icarus). The kept fit was then run
-again in the bench's final form, with both tones in one run, and gave 1.50,
-4.96, 6.55 and 1.42 dB.
+tones in separate runs from the operating point, and the model in Icarus):
 
 .. list-table::
    :header-rows: 1
@@ -424,10 +423,32 @@ again in the bench's final form, with both tones in one run, and gave 1.50,
      - 2.62 dB
 
 The second fit is kept, so model_agreement stays in signoff/pending with its
-best figure at the two slow corners. The figures of the kept fit in the last
-full run are in the README. A model that follows this effect would need an
+best figure at the two slow corners. In its final form the bench takes both
+records from its wake run (next note), whose 29/64 records read 0.3 to 1.3 dB
+below the first form's, so the kept fit's gaps there are 1.02, 3.86, 5.26 and
+1.18 dB. Part of that narrowing comes from the run and not from the model,
+and the slow corners miss in either form. The figures of the last full
+run are in the README. A model that follows this effect would need an
 acquisition term that depends on the step between samples, which is not one of
 the model's equations.
+
+Model bench run time
+--------------------
+
+The first full run with the model bench took 30 min 23 s on 8 cores, over the
+30 minutes that CI is allowed. The bench ran a wake run from power-down
+(30.5 ns) and a clocked run of both tones from the operating point (39.6 ns)
+at each corner, and the planted fault on R_ED repeats the whole bench at four
+corners after every other bench has ended, so its longest run set the tail.
+The bench now takes tau_w and both tone records from one run from the
+power-down state under the sequencer's timing (52.4 ns): the 23/64 record
+starts 28 ns after the clock, and the tone then changes to 29/64 at the same
+amplitude. That run needs the trapezoidal rule at reltol 1e-3, as the wake
+bench does. At tt and ff_hot the same run at reltol 1e-4 gave the same
+records within 0.01 dB, and at ss_cold and ss_hot it stopped with a time step
+too small on the parked switch Q4 at 6.5 and 7.2 ns. Its 29/64 records read
+0.3 to 1.3 dB below the sfdr bench's, which integrates with gear from the
+running operating point.
 
 Stock flow checks
 -----------------
