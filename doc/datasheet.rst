@@ -5,10 +5,10 @@ SITAR is a 10 GS/s differential track-and-hold hard macro in IHP SG13G2. It
 sits between the gain stage and the comparators of a burst-mode optical
 receiver's ADC, takes a 300 mVppd differential input up to 4.9 GHz, and hands
 the comparators a held sample for half of every 100 ps clock period. It runs
-from one 3.0 to 3.6 V supply plus the 1.2 V logic supply, draws 136 mW while
-running and about 10 uA in power-down, and is woken for each burst by a small
-sequencer on the 100 MHz system clock, which raises READY once the held output
-is within 1% of its settled value.
+from one 3.0 to 3.6 V supply plus the 1.2 V logic supply and draws 136 mW
+while running at tt. Between bursts it is powered down (at most 11.1 uA at
+85 C and 3.6 V), and a small sequencer on the 100 MHz system clock wakes it
+and raises READY once the held output is within 1% of its settled value.
 
 The input stage is an emitter-coupled pair with capacitive/resistive emitter
 degeneration between split tails, followed per side by a switched emitter
@@ -173,8 +173,9 @@ Performance
 -----------
 
 Each figure names its run. [CI] is the last full ``signoff run`` of the macro's
-configuration, in which every bench simulates the core as extracted from its
-drawn layout and the other four blocks as schematics. [SCH] is ``make
+configuration (``.ci/run`` on a clean clone of commit 3030f3f, 28 min 15 s on
+8 cores), in which every bench simulates the core as extracted from its drawn
+layout and the other four blocks as schematics. [SCH] is ``make
 schematic`` (doc/runs/schematic.txt), the same benches with the core as its
 schematic. [MOD] is the model bench in the same full run: the real-number model
 with the parameters fitted at that corner, over 20 tones from 0.1 to 4.9 GHz
@@ -220,25 +221,25 @@ doc/runs/sfdr_frequency.txt), [NOISE] (``make noise``, doc/runs/noise.txt) and
      - tt
      - 64.4
      - 66.1
-     - MOD_tt
+     - 64.6
      - at least 40
    * -
      - ss_cold
      - 71.0
      - 74.5
-     - MOD_ss_cold
+     - 69.4
      -
    * -
      - ss_hot
      - 69.5
      - 71.5
-     - MOD_ss_hot
+     - 64.9
      -
    * -
      - ff_hot
      - 60.6
      - 61.7
-     - MOD_ff_hot
+     - 60.3
      -
    * - SFDR, 10 mismatch samples (dB)
      - tt
@@ -250,25 +251,25 @@ doc/runs/sfdr_frequency.txt), [NOISE] (``make noise``, doc/runs/noise.txt) and
      - tt
      -
      -
-     - MIN_tt
+     - 63.8
      - at least 38 (model)
    * -
      - ss_cold
      -
      -
-     - MIN_ss_cold
+     - 68.5
      -
    * -
      - ss_hot
      -
      -
-     - MIN_ss_hot
+     - 63.4
      -
    * -
      - ff_hot
      -
      -
-     - MIN_ff_hot
+     - 59.6
      -
    * - Held SINAD at 4.53 GHz (dB)
      - tt
@@ -322,25 +323,25 @@ doc/runs/sfdr_frequency.txt), [NOISE] (``make noise``, doc/runs/noise.txt) and
      - tt
      - not run
      - 17.7
-     - WAKE_tt
+     - 12.6 (gain)
      - at most 20
    * -
      - ss_cold
      - not run
      - 14.7
-     - WAKE_ss_cold
+     - 12.6 (gain)
      -
    * -
      - ss_hot
      - not run
      - 17.3
-     - WAKE_ss_hot
+     - 13.3 (gain)
      -
    * -
      - ff_hot
      - not run
      - 15.6
-     - WAKE_ff_hot
+     - 12.9 (gain)
      -
    * - Active power (mW)
      - tt
@@ -384,6 +385,13 @@ doc/runs/sfdr_frequency.txt), [NOISE] (``make noise``, doc/runs/noise.txt) and
      - 74.4 (ff_hot)
      -
      - at least 45
+
+The model's bandwidth and feedthrough are its fitted parameters. Its
+wake-up figure is the time at which its gain reaches 1% of the settled value,
+fitted to the transistors' held output under the 23/64 tone, while the
+extracted core's figure is the wake row itself, read with a static input. The
+schematic column has no wake, Vce or loop runs, which were made on the
+extracted core alone.
 
 Offset and gain are untrimmed. Over the 10 fixed-seed mismatch samples at tt
 [CI] the input-referred offset spans -32.1 to +27.3 mV with a sigma of
@@ -483,7 +491,7 @@ The defaults in the module are the tt fit.
      - 34.0
    * - k (1/V^2)
      - -0.52
-     - -0.29
+     - -0.14
      - -0.55
      - -0.88
    * - f_t (dB)
@@ -494,36 +502,40 @@ The defaults in the module are the tt fit.
    * - tau_w (ns)
      - 2.74
      - 2.74
-     - 2.83
+     - 2.90
      - 2.81
    * - SFDR at 23/64, transistors / model (dB)
      - 64.8 / 64.3
-     - 69.2 / 69.2
-     - 65.9 / 64.4
+     - 69.1 / 69.1
+     - 65.4 / 64.4
      - 60.9 / 60.1
    * - SFDR at 29/64, transistors / model (dB)
-     - 66.1 / 64.6
-     - 74.5 / 69.6
-     - 71.5 / 64.9
-     - 61.7 / 60.3
+     - 65.6 / 64.6
+     - 73.3 / 69.4
+     - 70.2 / 64.9
+     - 61.5 / 60.3
    * - gap at 29/64 (dB, at most 3)
-     - 1.50
-     - 4.96 (missed)
-     - 6.55 (missed)
-     - 1.42
+     - 1.02
+     - 3.86 (missed)
+     - 5.26 (missed)
+     - 1.18
    * - model's lowest SFDR, 0.1 to 4.9 GHz (dB, at least 38)
      - 63.8
      - 68.5
      - 63.4
      - 59.6
 
+The transistor figures in this table come from the model bench's own run,
+which starts from power-down and integrates with the trapezoidal rule, and
+read 0.3 to 1.3 dB below the sfdr bench's figures in the performance table.
+
 tau_w is fitted so that the model's gain reaches 1% of its settled value
-when the transistors' held output does under the 23/64 tone (12.6 to 13.0 ns
+when the transistors' held output does under the 23/64 tone (12.6 to 13.3 ns
 after EN_BIAS). That is earlier than the wake row's 14.7 to 17.7 ns, which is
 read with a static input and includes the slow thermal drift of the offset.
 
-At tt and ff_hot the model reads within 1.5 dB of the transistors at 29/64.
-At ss_cold and ss_hot it reads 5.0 and 6.5 dB low, which misses the
+At tt and ff_hot the model reads within 1.2 dB of the transistors at 29/64.
+At ss_cold and ss_hot it reads 3.9 and 5.3 dB low, which misses the
 specification's 3 dB: the transistors' held third harmonic falls by about
 5 dB from 23/64 to 29/64 at the slow corners, through an in-phase term that
 arises in the samplers, and the model's static c3 and even track time
@@ -560,7 +572,10 @@ Below 3 GHz the two agree within 0.7 dB, because the static c3 sets both. Above
 it the transistors improve by 2.6 dB towards Nyquist while the model stays
 within 1 dB of its static value, the same in-phase term as at the slow
 corners, so the difference grows to 2.1 dB at 4.9 GHz. No tone differs by
-more than 3 dB at tt, and the model was not refitted to this table.
+more than 3 dB at tt, and the model was not refitted to this table. The
+record was made before the model bench took its tone records from its wake
+run, and the parameters that it fitted at tt are the same as the final
+bench's to five digits.
 
 Emitter-degeneration zero
 -------------------------

@@ -150,8 +150,8 @@ before the first cut.
      - The model's time constant is even in the differential signal,
        tau0 (1 + k h^2), with k fitted to the held third harmonic at the
        23/64 tone, apart from the static c3. In the last full run the model
-       reads 1.5 dB (tt) and 1.4 dB (ff_hot) from the transistors at 29/64,
-       but 5.0 dB (ss_cold) and 6.5 dB (ss_hot): the transistors' held third
+       reads 1.0 dB (tt) and 1.2 dB (ff_hot) from the transistors at 29/64,
+       but 3.9 dB (ss_cold) and 5.3 dB (ss_hot): the transistors' held third
        harmonic falls near Nyquist at the slow corners through an in-phase
        term that neither c3 nor an even time constant gives (design notes,
        Model agreement at the slow corners). model_agreement stays pending
