@@ -137,7 +137,7 @@ Modes and sequencing
      - 0
      - 0
      - IREF is open, every tail is off, and the hold nodes and clock followers
-       are pulled to VCC. About 10 uA from VCC.
+       are pulled to VCC. At most 11.1 uA at 85 C and 3.6 V.
    * - bias on
      - 1
      - 0
@@ -158,7 +158,7 @@ macro through at least one cycle of power-down before EN_BIAS rises again, and
 the count restarts from zero. With the default count (0, 1 or 2) READY rises
 20 ns after EN_BIAS, and the held output is within 1% of its settled value
 14.7 to 17.7 ns after EN_BIAS on transistors at the four corners [CI], so the
-default leaves at least 2.3 ns of margin. Set ready_cycles to 3 or more for
+default leaves at least 2.2 ns of margin. Set ready_cycles to 3 or more for
 more margin.
 
 .. figure:: figures/wake_up.png
@@ -397,7 +397,7 @@ Offset and gain are untrimmed. Over the 10 fixed-seed mismatch samples at tt
 [CI] the input-referred offset spans -32.1 to +27.3 mV with a sigma of
 18.6 mV, and the static gain (pins to OUTP - OUTN) has a relative sigma of
 1.66% about 0.84. The design target for the offset sigma, 10 mV, is not met.
-The system's offset calibration is expected to take it.
+The ADC's offset calibration must take it up.
 
 Noise is an estimate from ngspice's .noise of the track path with the clock
 held in track [NOISE]: ngspice's devices are silent in transient and it has no
@@ -572,10 +572,7 @@ Below 3 GHz the two agree within 0.7 dB, because the static c3 sets both. Above
 it the transistors improve by 2.6 dB towards Nyquist while the model stays
 within 1 dB of its static value, the same in-phase term as at the slow
 corners, so the difference grows to 2.1 dB at 4.9 GHz. No tone differs by
-more than 3 dB at tt, and the model was not refitted to this table. The
-record was made before the model bench took its tone records from its wake
-run, and the parameters that it fitted at tt are the same as the final
-bench's to five digits.
+more than 3 dB at tt, and the model was not refitted to this table.
 
 Emitter-degeneration zero
 -------------------------
