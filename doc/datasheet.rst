@@ -609,12 +609,13 @@ core with only C_ED changed) shows what the zero buys:
      - 40.1 GHz, with 0.9 dB of peaking
 
 The stage levels are relative to its low-frequency gain, from the pins to the
-collectors. Without C_ED the macro loses only 10% of its bandwidth, because the
-tail cascodes' drain capacitance (39 fF per side) still bridges the emitters
-through the tails' common node and keeps part of the zero. Doubling C_ED moves
-the zero below the pole and peaks the response, which widens the bandwidth but
-spoils the step response. The design value keeps the stage flat within 0.2 dB
-to 40 GHz.
+collectors. Without C_ED the macro loses only 10% of its bandwidth. Our
+reading is that the tail cascodes' drain capacitance (about 39 fF from each
+emitter to ground), which the differential signal sees like a bridging
+capacitor of half that value, keeps part of the zero; no run here isolates
+that share. Doubling C_ED moves the zero below the pole, which widens the
+bandwidth at the cost of 0.9 dB of peaking. The design value keeps the stage
+flat within 0.2 dB to 40 GHz.
 
 .. figure:: figures/ed_zero_stage.png
    :width: 600

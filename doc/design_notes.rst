@@ -458,7 +458,8 @@ the same worst slacks, because the worst paths lie elsewhere. The flow bench
 therefore runs ``check_setup`` in each corner's session and fails on
 unconstrained endpoints, loops or clock faults. The kit's OpenRCX rule sets
 also differ from the flow's pattern rules by more than a factor of two in
-total capacitance on this block (0.48 to 0.61 pF against 0.24 pF), so only
+total capacitance on this block (0.48 to 0.61 pF against 0.24 pF, scratch
+OpenRCX runs of the routed sequencer with each rule set), so only
 their spread about nominal (1.12 at slow, 0.88 at fast) scales the flow's
 rules in each corner's extraction.
 
