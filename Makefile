@@ -6,10 +6,25 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 
-.PHONY: all rtl layout layout-figure sfdr test check level-shift overrange crossed sfdr-frequency \
+.PHONY: all python rtl layout layout-figure sfdr test check level-shift overrange crossed sfdr-frequency \
 	figures ed-zero noise schematic clean
 
-all: rtl layout
+all: python rtl layout
+
+# Python packages, installed once per change of the requirements file
+PIP := $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore
+
+python: $(BUILD)/requirements.stamp
+
+$(BUILD)/requirements.stamp: requirements.txt
+	$(PIP) -r $<
+	mkdir -p $(dir $@)
+	touch $@
+
+$(BUILD)/requirements-figures.stamp: requirements-figures.txt
+	$(PIP) -r $<
+	mkdir -p $(dir $@)
+	touch $@
 
 # sequencer, compiled as the wake bench loads it
 rtl: $(BUILD)/rtl/sitar_seq.vvp
@@ -23,7 +38,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 layout: $(BUILD)/gds/sitar_core.gds
 
-$(BUILD)/gds/sitar_core.gds: layout/sitar_core.py
+$(BUILD)/gds/sitar_core.gds: layout/sitar_core.py $(BUILD)/requirements.stamp
 	$(KLAYOUT_PYTHON) layout/sitar_core.py --out $@
 
 # picture of the core for the docs, committed
@@ -31,15 +46,15 @@ layout-figure: $(BUILD)/gds/sitar_core.gds
 	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=doc/figures/sitar_core_layout.png
 
 # main job: the sfdr bench at the typical corner
-sfdr: rtl
+sfdr: all
 	signoff sim signoff/sitar.toml sfdr --corner tt
 
-test:
+test: python
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side to keep CI short; each log is printed
 # whole once both have ended.
-check: rtl layout test
+check: all test
 	@for config in $(CONFIGS); do \
 	  signoff run $$config > $(BUILD)/signoff-$$(basename $$config .toml).log 2>&1 & \
 	done; wait
@@ -61,7 +76,7 @@ level-shift overrange crossed sfdr-frequency: layout
 SFDR_RECORD ?= doc/runs/sfdr_frequency.txt
 FIGURE_RUNS := $(BUILD)/records/figures
 
-figures: layout
+figures: layout $(BUILD)/requirements-figures.stamp
 	$(PYTHON) scripts/record_runs.py figures --jobs 2 > $(BUILD)/figures.txt
 	mv $(BUILD)/figures.txt doc/runs/figures.txt
 	cat doc/runs/figures.txt
@@ -71,7 +86,7 @@ figures: layout
 	$(PYTHON) scripts/plot_datasheet.py sfdr $(SFDR_RECORD) doc/figures/sfdr_frequency.png
 
 # the input stage with C_ED moved, on copies of the core's schematic
-ed-zero:
+ed-zero: python $(BUILD)/requirements-figures.stamp
 	$(PYTHON) scripts/ed_zero.py --jobs 2 > $(BUILD)/ed_zero.txt
 	mv $(BUILD)/ed_zero.txt doc/runs/ed_zero.txt
 	$(PYTHON) scripts/plot_datasheet.py ed-zero $(BUILD)/records/ed_zero doc/figures/ed_zero_stage.png doc/figures/ed_zero_track.png

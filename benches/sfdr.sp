@@ -35,9 +35,8 @@ RCKN ckn_s ckn 50
 
 XDUT inp inn ckp ckn outp outn iref en_bias en_clk vcc vddl 0 sitar
 
-* comparator pair, strobed in hold
-VSTP stp 0 pulse({vdd-1.35} {vdd-1.05} 75p 15p 15p 20p 100p)
-VSTN stn 0 pulse({vdd-1.05} {vdd-1.35} 75p 15p 15p 20p 100p)
+* comparator pair, deciding 50 ps after each hold edge at the pins
+XSTB stp stn vccb sitar_strobe decide=110p
 XCMP outp outn stp stn vccb 0 sitar_comparator_pair
 
 * The run starts from the static operating point and every HBT then heats to

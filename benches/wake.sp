@@ -36,8 +36,7 @@ RCKN ckn_s ckn 50
 
 XDUT inp inn ckp ckn outp outn iref en_bias en_clk vcc vddl 0 sitar
 XIREF iref vccb 0 bench_iref
-VSTP stp 0 pulse({{vdd-1.35}} {{vdd-1.05}} 75p 15p 15p 20p 100p)
-VSTN stn 0 pulse({{vdd-1.05}} {{vdd-1.35}} 75p 15p 15p 20p 100p)
+XSTB stp stn vccb sitar_strobe decide=60p
 XCMP outp outn stp stn vccb 0 sitar_comparator_pair
 
 {enables}

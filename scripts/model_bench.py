@@ -17,7 +17,7 @@ PERIOD = 100e-12
 RECORD = 64
 FIT_CYCLES = 23
 CHECK_CYCLES = 29
-READS = (40e-12, 55e-12)
+READS = (40e-12, 49e-12)
 
 # single tones from the running operating point, recorded from 25 ns
 FIRST_HOLD = 25.06e-9
@@ -49,9 +49,8 @@ SWEEP_RECORD = 100
 K_PROBE = 2.0
 
 STROBED = """\
-* comparator pair, strobed in hold
-VSTP stp 0 pulse({vdd-1.35} {vdd-1.05} 75p 15p 15p 20p 100p)
-VSTN stn 0 pulse({vdd-1.05} {vdd-1.35} 75p 15p 15p 20p 100p)"""
+* comparator pair, deciding 50 ps after each hold edge at the pins
+XSTB stp stn vccb sitar_strobe decide=110p"""
 
 # The static curve is read with the comparator idle, as the ac and dc benches
 # load the output, which also spares the strobe's time steps.

@@ -28,8 +28,7 @@ RINP inp_s inp 50
 RINN inn_s inn 50
 {clock}
 XDUT inp inn ckp ckn outp outn iref en_bias en_clk vcc vddl 0 sitar
-VSTP stp 0 pulse({{vdd-1.35}} {{vdd-1.05}} 75p 15p 15p 20p 100p)
-VSTN stn 0 pulse({{vdd-1.05}} {{vdd-1.35}} 75p 15p 15p 20p 100p)
+XSTB stp stn vccb sitar_strobe decide=110p
 XCMP outp outn stp stn vccb 0 sitar_comparator_pair
 .control
 save {saves}

@@ -9,11 +9,12 @@ PERIOD = 100e-12
 CYCLES = 29
 WINDOWS = 64
 # The first recorded hold phase starts at the pins 60 ps into the 251st clock
-# period, after the thermal settling. The held plateau at the output runs
-# from about 20 to 55 ps after that at tt; a later read meets the next track
-# edge, which comes earlier in some mismatch samples.
+# period, after the thermal settling. The comparator pair decides 50 ps after
+# each hold edge; the rows read the held output 10 ps and 1 ps before that,
+# and the later read is the value that the comparators take.
 FIRST_HOLD = 25.06e-9
-READS = (40e-12, 55e-12)
+DECISION = 50e-12
+READS = (40e-12, DECISION - 1e-12)
 
 def figures(folder):
     table = measure.read_columns(os.path.join(folder, "sfdr_out.txt"), 4)
@@ -27,6 +28,8 @@ def figures(folder):
     pin_amplitude, _ = measure.sine_fit(pins[:, 0], CYCLES)
     out_amplitude, _ = measure.sine_fit(reads[:, -1], CYCLES)
     sfdr, spur = measure.worst_spur(reads[:, -1], CYCLES)
+    start, end = measure.held_window(time, vout, PERIOD, FIRST_HOLD, READS[-1], WINDOWS,
+                                     out_amplitude)
     return {
         "hold_sinad_db": measure.hold_sinad_db(reads, CYCLES),
         "sfdr_db": sfdr,
@@ -34,6 +37,8 @@ def figures(folder):
         "power_mw": power * 1e3,
         "vin_mvppd": 2e3 * pin_amplitude,
         "vout_mvppd": 2e3 * out_amplitude,
+        "window_start_ps": start * 1e12,
+        "window_end_ps": end * 1e12,
     }
 
 

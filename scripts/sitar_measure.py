@@ -71,6 +71,41 @@ def hold_reads(time, value, period, first_hold, offsets, windows):
     return np.interp(instants, time, value)
 
 
+def held_window(time, value, period, first_hold, decision, windows, amplitude, tolerance=0.01,
+                step=0.25e-12):
+    """Span around `decision` in which every window stays within tolerance x amplitude of its read there.
+
+    Offsets count from the hold edge of each window and run over one period.
+    Returns (start, end), each found where the worst window's deviation from
+    its read at the decision crosses the bound, interpolated between grid
+    points; 0 or one period where it never does.
+    """
+    if amplitude <= 0:
+        raise MeasureError("held window needs a positive amplitude")
+    if not 0 < decision < period:
+        raise MeasureError("decision instant outside the period")
+    offsets = np.arange(0.0, period + step / 2, step)
+    reads = hold_reads(time, value, period, first_hold, offsets, windows)
+    at_decision = hold_reads(time, value, period, first_hold, (decision,), windows)
+    worst = np.abs(reads - at_decision).max(axis=0) - tolerance * amplitude
+    centre = int(np.searchsorted(offsets, decision))
+
+    def crossing(indices):
+        previous = None
+        for index in indices:
+            if worst[index] > 0:
+                if previous is None:
+                    return offsets[index]
+                fraction = worst[previous] / (worst[previous] - worst[index])
+                return offsets[previous] + fraction * (offsets[index] - offsets[previous])
+            previous = index
+        return None
+
+    start = crossing(range(centre - 1, -1, -1))
+    end = crossing(range(centre, offsets.size))
+    return (0.0 if start is None else start, period if end is None else end)
+
+
 def sine_fit(samples, cycles):
     """Least-squares sine of `cycles` periods over the record; returns (amplitude, fitted)."""
     samples = np.asarray(samples, dtype=float)

@@ -12,7 +12,7 @@ from sitar_spice import (NODE, ROOT, conducting_vce, environment, hbt_records, m
                          run_deck, run_decks)
 
 PERIOD = 100e-12
-READS = (40e-12, 55e-12)
+READS = (40e-12, 49e-12)
 CONDUCTING = 10e-6
 
 # Sequencer clock edges fall at 0.5 ns + k x 10 ns with req high from the

@@ -61,3 +61,12 @@ XWAN QAN VEE cparasitic c=20f
 XWBP QBP VEE cparasitic c=20f
 XWBN QBN VEE cparasitic c=20f
 .ends sitar_comparator_pair
+
+* Strobe of the comparator pair: the latch takes over at `decide` and every
+* 100 ps after it. The benches set it 50 ps after the hold edge at the pins,
+* inside the held window, so the comparators decide on the settled sample and
+* the latch resets in the next track phase.
+.subckt sitar_strobe STP STN VCC decide=110p
+VSTP VCC STP pulse(1.35 1.05 {decide-7.5p} 15p 15p 20p 100p)
+VSTN VCC STN pulse(1.05 1.35 {decide-7.5p} 15p 15p 20p 100p)
+.ends sitar_strobe
