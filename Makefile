@@ -47,7 +47,7 @@ layout-figure: $(BUILD)/gds/sitar_core.gds
 
 # main job: the sfdr bench at the typical corner
 sfdr: all
-	signoff sim signoff/sitar.toml sfdr --corner tt
+	signoff sim signoff/sitar.toml sfdr --corner tt --samples 0
 
 test: python
 	$(PYTHON) -m pytest -q tests

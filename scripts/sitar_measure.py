@@ -75,7 +75,8 @@ def held_window(time, value, period, first_hold, decision, windows, amplitude, t
                 step=0.25e-12):
     """Span around `decision` in which every window stays within tolerance x amplitude of its read there.
 
-    Offsets count from the hold edge of each window and run over one period.
+    Offsets count from the hold edge of each window and run over one period,
+    up to the next window's hold edge.
     Returns (start, end), each found where the worst window's deviation from
     its read at the decision crosses the bound, interpolated between grid
     points; 0 or one period where it never does.
@@ -84,7 +85,7 @@ def held_window(time, value, period, first_hold, decision, windows, amplitude, t
         raise MeasureError("held window needs a positive amplitude")
     if not 0 < decision < period:
         raise MeasureError("decision instant outside the period")
-    offsets = np.arange(0.0, period + step / 2, step)
+    offsets = np.arange(0.0, period - step / 2, step)
     reads = hold_reads(time, value, period, first_hold, offsets, windows)
     at_decision = hold_reads(time, value, period, first_hold, (decision,), windows)
     worst = np.abs(reads - at_decision).max(axis=0) - tolerance * amplitude

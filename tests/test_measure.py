@@ -99,6 +99,59 @@ def test_hold_reads_outside_record_fail():
         measure.hold_reads(time, time, 100e-12, 50e-12, (40e-12,), 11)
 
 
+def settling_windows(taus, amplitudes, leave=70e-12, slope=1e9, period=100e-12):
+    """Held output of len(taus) windows from 100 ps on: an exponential tail, then a ramp from `leave`."""
+    time = np.arange(0, (len(taus) + 2) * period, 0.05e-12)
+    value = np.zeros_like(time)
+    for index, (tau, amplitude) in enumerate(zip(taus, amplitudes)):
+        offset = time - (index + 1) * period
+        inside = (offset >= 0) & (offset < period)
+        tail = amplitude * np.exp(-offset[inside] / tau)
+        ramp = slope * np.maximum(offset[inside] - leave, 0)
+        value[inside] = 0.3 * (index % 3) + tail + ramp
+    return time, value
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_held_window_of_a_known_tail_and_ramp(sign):
+    time, value = settling_windows([5e-12] * 6, [sign * 0.1] * 6)
+    start, end = measure.held_window(time, value, 100e-12, 100e-12, 49e-12, 6, 1.0)
+    # 0.1 exp(-t / 5 ps) comes within 1% of 1 V of its read at 49 ps near 5 ps ln 10, and
+    # the 1 mV/ps ramp leaves it 10 ps after 70 ps
+    assert start * 1e12 == pytest.approx(-5 * math.log(0.1 + math.exp(-49 / 5)), abs=0.05)
+    assert end * 1e12 == pytest.approx(80.0, abs=0.05)
+
+
+@pytest.mark.parametrize("slow", [0, 5])
+def test_held_window_follows_the_slowest_window_in_either_order(slow):
+    taus = [5e-12] * 6
+    taus[slow] = 8e-12
+    amplitudes = [0.1] * 6
+    time, value = settling_windows(taus, amplitudes)
+    start, _ = measure.held_window(time, value, 100e-12, 100e-12, 49e-12, 6, 1.0)
+    assert start * 1e12 == pytest.approx(-8 * math.log(0.1 + math.exp(-49 / 8)), abs=0.05)
+
+
+def test_held_window_scales_with_amplitude():
+    time, value = settling_windows([5e-12] * 6, [0.1] * 6)
+    start, end = measure.held_window(time, value, 100e-12, 100e-12, 49e-12, 6, 2.0)
+    assert start * 1e12 == pytest.approx(-5 * math.log(0.2 + math.exp(-49 / 5)), abs=0.05)
+    assert end * 1e12 == pytest.approx(90.0, abs=0.05)
+
+
+def test_held_window_that_never_leaves_spans_the_period():
+    time, value = settling_windows([5e-12] * 6, [0.001] * 6, slope=0)
+    assert measure.held_window(time, value, 100e-12, 100e-12, 49e-12, 6, 1.0) == (0.0, 100e-12)
+
+
+@pytest.mark.parametrize("decision, amplitude, windows", [(0.0, 1.0, 6), (120e-12, 1.0, 6),
+                                                          (49e-12, 0.0, 6), (49e-12, 1.0, 9)])
+def test_held_window_bad_input_fails(decision, amplitude, windows):
+    time, value = settling_windows([5e-12] * 6, [0.1] * 6)
+    with pytest.raises(measure.MeasureError):
+        measure.held_window(time, value, 100e-12, 100e-12, decision, windows, amplitude)
+
+
 # bandwidth and feedthrough
 
 def test_bandwidth_of_a_known_pole():

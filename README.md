@@ -71,20 +71,11 @@ Four planted faults are shown caught in the same run: C_FF wired to its own side
 | signoff/ | sign-off configurations (the macro and the drawn core), the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, recorded runs and figures |
 
-## Setting up
+## Getting started
 
-The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, KLayout with its Python module, Magic, Netgen, and OpenROAD with the OpenROAD-flow-scripts in `$FLOW_HOME` (platform ihp-sg13g2). `signoff` is the project's sign-off tool: its last line `SIGNOFF PASS` is the only sign-off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, KLayout, Magic, Netgen, and OpenROAD with the OpenROAD-flow-scripts in `$FLOW_HOME` (platform ihp-sg13g2), and Python 3 with pip. `signoff` is the project's sign-off tool: its last line `SIGNOFF PASS` is the only sign-off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
-```
-python3 -m pip install numpy pytest klayout
-make
-```
-
-`make` compiles the sequencer and draws the core into build/gds/sitar_core.gds; the GDS is not committed. The datasheet's plotting script also needs matplotlib (`python3 -m pip install matplotlib`); CI does not draw the figures.
-
-## Running
-
-The main job runs the sfdr bench at the typical corner and prints the held-sample SINAD, the SFDR and the active power:
+On a fresh clone, two commands do everything. The main job runs the sfdr bench at the typical corner and prints the held-sample SINAD, the SFDR, the active power and the held window:
 
 ```
 make sfdr
@@ -95,6 +86,8 @@ The test command runs the measurement tests and `signoff run` on every configura
 ```
 make check
 ```
+
+Each of them first installs the Python packages of requirements.txt, compiles the sequencer and draws the core into build/gds/sitar_core.gds (the GDS is not committed). The datasheet's figures also need matplotlib, which `make figures` installs from requirements-figures.txt.
 
 Recorded runs outside CI keep their output in doc/runs/, with a hash of the netlist and corner header of every run:
 
