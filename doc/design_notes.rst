@@ -267,8 +267,30 @@ the pins enter hold, and the read at 62 ps met the next track edge, which comes
 about 5 ps earlier in that sample. The reads are now at 40 and 55 ps, which
 gave 41.7 dB in that sample and moved the nominal and the other samples by
 less than 1 dB (scratch sfdr runs of the 10 samples at tt, schematic core).
-In the last full run the lowest held SINAD of the samples is 44.6 dB and of
-the corners 40.7 dB (ss_hot).
+The reads have since moved to 40 and 49 ps, ahead of the comparators'
+decision (next note).
+
+Comparator decision in the held window
+--------------------------------------
+
+The bench's comparator strobe crossed 22.5 ps after the hold edge at the
+pins, where the held output was still 2 to 5% from its final value, and both
+reads of the rows (40 and 55 ps) fell while the latch regenerated. The
+comparators therefore decided on an unsettled sample, and the rows judged a
+value that carried the latch's kickback. The strobe is now one subcircuit
+(sitar_strobe in benches/lib/comparator.sp) that every strobed bench uses,
+crossing 50 ps after each hold edge at the pins, and the rows read the held
+output at 40 ps and at 49 ps, the later read being the value that the
+comparators take. The sfdr bench prints the held window around that read.
+
+With the strobe moved, the ringing between 20 and 30 ps after the hold edge
+stays (2.7% of the amplitude at 24 ps, tt), so it is the output buffer's own
+settling into its load and not kickback. No step of the latch shows at the
+decision: the held output drifts by the same 0.03% per ps on either side of
+it. In scratch sfdr runs on the extracted core the window reads 34.6 to
+63.5 ps at tt and 42.3 to 64.6 ps at ss_hot, and 34.7 to 40.1 ps (start) and
+58.3 to 63.1 ps (end) over the first seven mismatch samples at tt. The held
+SINAD at tt went from 50.6 to 53.2 dB and the SFDR from 66.1 to 65.8 dB.
 
 Bench comparator
 ----------------

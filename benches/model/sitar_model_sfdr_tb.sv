@@ -6,12 +6,13 @@ module sitar_model_sfdr_tb;
   parameter real GAIN = 0.93;
   parameter real C3 = -0.7;
   parameter real BW_GHZ = 30.0;
-  parameter real K = 0.0;
+  parameter real KD = 0.0;
+  parameter real APERTURE_PS = 0.0;
   parameter real FT = 0.005;
   parameter real TAU_W_NS = 3.8;
   parameter real AMPLITUDE = 0.15;      // V peak, differential at the pins
   parameter real PERIOD_PS = 100.0;
-  parameter real READ_PS = 85.0;        // 25 ps into the hold phase
+  parameter real READ_PS = 109.0;       // 49 ps after the hold edge at 60 ps
 
   localparam real PI = 3.14159265358979;
   localparam real VCM = 3.0;
@@ -22,7 +23,8 @@ module sitar_model_sfdr_tb;
   real frequency = 0.0, phase_time = 0.0;
 
   sitar_model #(
-      .GAIN(GAIN), .C3(C3), .BW_GHZ(BW_GHZ), .K(K), .FT(FT), .TAU_W_NS(TAU_W_NS)
+      .GAIN(GAIN), .C3(C3), .BW_GHZ(BW_GHZ), .KD(KD), .APERTURE_PS(APERTURE_PS), .FT(FT),
+      .TAU_W_NS(TAU_W_NS)
   ) model (
       .inp(inp), .inn(inn), .ckp(ckp), .ckn(ckn),
       .en_bias(en_bias), .en_clk(en_clk), .outp(outp), .outn(outn)
