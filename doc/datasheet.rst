@@ -117,8 +117,8 @@ Default conditions
 Unless a figure says otherwise: VCC 3.3 V, VDDL 1.2 V, 27 C, typical process
 (tt), IREF 100 uA from a PMOS mirror, a 300 mVppd tone at the pins from a
 50 ohm source per side, a 10 GHz clock from 50 ohm with 20 ps edges, and the
-bench's comparator pair (cascoded npn preamplifier and latch, strobed in hold)
-as the load. The corners are tt, ss_cold (ss, 3.0 V, -40 C, slow resistors,
+bench's comparator pair (cascoded npn preamplifier and latch, deciding 50 ps
+after each hold edge at the pins) as the load. The corners are tt, ss_cold (ss, 3.0 V, -40 C, slow resistors,
 capacitors and HBTs), ss_hot (the same at 85 C) and ff_hot (ff, 3.6 V, 85 C,
 fast resistors and HBTs with slow capacitors).
 
@@ -448,23 +448,32 @@ Real-number model
 
 rtl/sitar_model.sv models the macro in SystemVerilog with real-valued pins, so
 a system simulation runs without an analog simulator. The differential input
-passes a pole and the static curve u = g (x + c3 x^3). In track each held value
-follows dh/dt = (u - h)/tau with tau = tau0 (1 + k h^2), which is even in the
-differential signal, and in hold it keeps its value plus f_t times the input's
-change since the hold began. After EN_BIAS the gain rises as 1 - exp(-t/tau_w).
-The pole and tau0 are equal and together give the measured track bandwidth.
-The macro tracks while CKP > CKN, and also while EN_CLK is low with EN_BIAS
-high, as the transistors do.
+passes a pole and the static curve u = g (x + c3 x^3). In track the held value
+follows
+
+   dh/dt = (u - h) / tau,  tau = tau0 (1 + kd (u - h)^2),
+
+so a sample that has a large step to acquire is taken up more slowly than a
+small one, and the samplers switch t_a after the clock crosses at the pins. In
+hold h keeps its value plus f_t times the input's change since the hold
+began. After EN_BIAS the gain rises as 1 - exp(-t/tau_w). The pole and tau0
+are equal and together give the measured track bandwidth. The macro tracks
+while CKP > CKN, and also while EN_CLK is low with EN_BIAS high, as the
+transistors do.
 
 The model bench (``model``) fits every parameter at each corner from runs of
 the whole macro with the extracted core: g and c3 from a 781 MHz tone with the
 clock held in track, the bandwidth from the ac bench's small step and f_t from
 its hold run. One clocked run from the power-down state, with the enables at
-the sequencer's timing and the 23/64 tone at the pins, gives tau_w from the
-wake-up and, once the macro has settled thermally, the 23/64 record to which k
-is fitted (the model's third harmonic takes the transistors' magnitude). The
-tone then changes to 29/64 at the same amplitude, and its record is the check.
-The defaults in the module are the tt fit.
+the sequencer's timing, carries the 23/64 tone through the wake-up, which
+gives tau_w, then changes to 29/64, and ends with a staircase of 80 levels at
+the pins, one per clock period, each edge placed so that the samplers acquire
+it from the last level at a different point of the track phase. The model is
+run on the same staircase in Icarus, and kd and t_a are fitted so that its
+held values match the transistors'. The 23/64 record then checks the law on a
+moving input, and the 29/64 record is the check of the agreement row. No
+parameter comes from either tone record. The defaults in the module are the
+tt fit.
 
 .. list-table:: Model parameters and the model against the transistors [MOD]
    :header-rows: 1

@@ -450,9 +450,75 @@ records from its wake run (next note), whose 29/64 records read 0.3 to 1.3 dB
 below the first form's, so the kept fit's gaps there are 1.02, 3.86, 5.26 and
 1.18 dB. Part of that narrowing comes from the run and not from the model,
 and the slow corners miss in either form. The figures of the last full
-run are in the README. A model that follows this effect would need an
-acquisition term that depends on the step between samples, which is not one of
-the model's equations.
+run of that form are in the README of its time. A model that follows this
+effect needs a law for the samplers' acquisition, which the next note gives.
+
+Acquisition law from a staircase
+--------------------------------
+
+The model bench's clocked run now ends with a staircase after the 29/64
+record: the tone stops on a whole cycle, and 80 levels follow at the pins
+from 50 ohm, one per clock period with 20 ps edges, drawn as
+0.15 V sin(2 pi u) with u uniform from a fixed seed. That spans full scale
+with the tone's mean square (0.107 V rms against 0.106 V), so the HBTs'
+dissipation stays where the tone left it. The model is run in Icarus on the
+same staircase (benches/model/sitar_model_clocked_tb.sv), and its law is
+fitted by matching its held values to the transistors'. Gain, offset, the
+feedthrough of the next level and a linear settling term per edge position
+are projected out of the difference first, so only a nonlinear mismatch
+drives the fit, which runs eight Levenberg-Marquardt steps.
+
+The first staircase changed every level in the middle of the hold phase. At
+all four corners the held value was then the static curve of the present
+level plus a small linear term in the previous one (-0.78% at ss_hot, -0.33%
+at ss_cold, -0.08% at tt, near zero at ff_hot), with no nonlinear step term
+above the 14 to 20 uV floor of the record. A flat step settles out in 50 ps
+of track, so it hides how the follower approaches its level. The edges now
+take turns at 85, 40, 30 and 20 ps before the hold edge at the pins, the last
+ending on it, so three in four samples are taken while the follower is still
+acquiring. These late edges carry the nonlinear part, and they also show that
+the samplers open 5 to 15 ps after the clock crosses at the pins, so every
+form has a fitted sampling delay t_a.
+
+Three forms of the track law were tried on the same transistor records (the
+model bench's runs of the four corners with the extracted core, scratch
+runs). The gaps are the model's SFDR minus the transistors'.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Track law, each with t_a
+     - 29/64 gap, tt / ss_cold / ss_hot / ff_hot (dB)
+     - 23/64 gap, same order (dB)
+   * - tau = tau0 (1 + kd (u - h)^2) (kept)
+     - 1.21 / 1.95 / 5.94 / 1.56
+     - -0.52 / +1.31 / -0.95 / -1.15
+   * - slew limit of the follower
+     - 1.27 / 2.18 / 5.91 / 1.68
+     - -0.56 / +1.20 / -0.94 / -1.22
+   * - tau = tau0 (1 + k h^2)
+     - 1.35 / 5.02 / 8.15 / 1.95
+     - -0.61 / -0.81 / -2.51 / -1.39
+
+For the slew limit the fit switched the limit off at every corner, so it adds
+nothing to t_a. The h^2 form was strongly supported by the staircase at
+ss_hot (k = 0.72, rms error from 81 to 38 uV) and still made every tone gap
+worse, so the staircase and the tones disagree about it and k is dropped. The
+error-dependent time constant is kept: its fitted kd is 6.2, 7.1 and 32 per
+V^2 at tt, ss_cold and ff_hot, where it lowers the staircase error by 9 to
+31%, and -0.9 per V^2 at ss_hot, where it moves the error by 1% and is noise.
+
+With the kept law model_agreement is met at tt, ss_cold and ff_hot and
+missed at ss_hot, which stays in signoff/pending with its best figure after
+the three forms. At ss_hot the output is still settling at the read. Its
+held third harmonic at 29/64 reads -83.6 dBc at 40 ps after the hold edge,
+-70.1 dBc at 49 ps and -67.7 dBc at 60 ps, while at 23/64 it stays between
+-64 and -68 dBc, and a run with the comparator strobe idle gives the same
+figures within 0.8 dB (scratch runs at ss_hot). The cancellation at 29/64
+belongs to the output's settling in hold under a moving input, which no track
+law reproduces, and ss_hot is the corner whose held window starts latest
+(42 ps against 35 ps at tt). Opening the window, so that the output has
+settled well before the comparators decide, is the next step for this row.
 
 Model bench run time
 --------------------
@@ -470,7 +536,8 @@ bench does. At tt and ff_hot the same run at reltol 1e-4 gave the same
 records within 0.01 dB, and at ss_cold and ss_hot it stopped with a time step
 too small on the parked switch Q4 at 6.5 and 7.2 ns. Its 29/64 records read
 0.3 to 1.3 dB below the sfdr bench's, which integrates with gear from the
-running operating point.
+running operating point. The staircase takes the run from 52.4 to 60.45 ns,
+and the model's replay and fit add about 30 s a corner.
 
 Stock flow checks
 -----------------
