@@ -60,7 +60,10 @@ Pins
      - out
      - common mode about VCC - 1.2 V, about 250 mVppd at full scale
      - Drives a comparator pair of about 100 fF per side with wiring. The
-       sample is held from about 20 to 55 ps after CKP falls at the pins.
+       held sample is within 1% from 34 to 64 ps after CKP falls at the pins
+       at tt. The comparators must decide between 43 and 58 ps after CKP
+       falls, which covers every corner and mismatch sample (see Held
+       window).
    * - IREF
      - in
      - 100 uA into the pin
@@ -157,9 +160,12 @@ request that falls and returns during the count or the shutdown takes the
 macro through at least one cycle of power-down before EN_BIAS rises again, and
 the count restarts from zero. With the default count (0, 1 or 2) READY rises
 20 ns after EN_BIAS, and the held output is within 1% of its settled value
-14.7 to 17.7 ns after EN_BIAS on transistors at the four corners [CI], so the
-default leaves at least 2.2 ns of margin. Set ready_cycles to 3 or more for
-more margin.
+14.7 to 17.6 ns after EN_BIAS on transistors at the four corners [CI], so the
+default leaves at least 2.4 ns of margin. Set ready_cycles to 3 or more for
+more margin. A system simulation with the real-number model must place READY
+from these transistor figures and not from the model's own wake (12.4 to
+13.1 ns [MOD]), because the model's gain rise is fitted under a tone and has
+no thermal drift of the offset.
 
 .. figure:: figures/wake_up.png
    :width: 600
@@ -173,7 +179,7 @@ Performance
 -----------
 
 Each figure names its run. [CI] is the last full ``signoff run`` of the macro's
-configuration (``.ci/run`` on a clean clone of commit 3030f3f, 28 min 15 s on
+configuration (``.ci/run`` on a clean clone of commit f6a5808, 18 min 35 s on
 8 cores), in which every bench simulates the core as extracted from its drawn
 layout and the other four blocks as schematics. [SCH] is ``make
 schematic`` (doc/runs/schematic.txt), the same benches with the core as its
@@ -219,32 +225,32 @@ doc/runs/sfdr_frequency.txt), [NOISE] (``make noise``, doc/runs/noise.txt) and
      -
    * - SFDR at 4.53 GHz (dB)
      - tt
-     - 64.4
-     - 66.1
-     - 64.6
+     - 64.3
+     - 65.8
+     - 64.3
      - at least 40
    * -
      - ss_cold
-     - 71.0
-     - 74.5
-     - 69.4
+     - 67.6
+     - 71.3
+     - 69.3
      -
    * -
      - ss_hot
-     - 69.5
-     - 71.5
-     - 64.9
+     - 69.0
+     - 71.9
+     - 64.2
      -
    * -
      - ff_hot
-     - 60.6
-     - 61.7
-     - 60.3
+     - 60.9
+     - 62.1
+     - 60.1
      -
    * - SFDR, 10 mismatch samples (dB)
      - tt
      - not run
-     - 62.0 to 67.6
+     - 62.9 to 67.2
      -
      - at least 40
    * - Lowest SFDR, 0.1 to 4.9 GHz (dB)
@@ -273,26 +279,50 @@ doc/runs/sfdr_frequency.txt), [NOISE] (``make noise``, doc/runs/noise.txt) and
      -
    * - Held SINAD at 4.53 GHz (dB)
      - tt
-     - 49.6
-     - 50.6
+     - 52.1
+     - 53.2
      -
      - at least 30
    * -
      - ss_cold
-     - 48.2
-     - 47.9
+     - 50.4
+     - 49.7
      -
      -
    * -
      - ss_hot
-     - 41.5
-     - 40.7
+     - 43.2
+     - 42.3
      -
      -
    * -
      - ff_hot
-     - 49.7
-     - 50.2
+     - 51.2
+     - 52.3
+     -
+     -
+   * - Held window start (ps)
+     - tt
+     - 34.0
+     - 34.6
+     -
+     - none (30, stretch)
+   * -
+     - ss_cold
+     - 37.1
+     - 37.8
+     -
+     -
+   * -
+     - ss_hot
+     - 41.7
+     - 42.3
+     -
+     -
+   * -
+     - ff_hot
+     - 33.3
+     - 33.6
      -
      -
    * - Feedthrough at 5 GHz (dB)
@@ -322,26 +352,26 @@ doc/runs/sfdr_frequency.txt), [NOISE] (``make noise``, doc/runs/noise.txt) and
    * - Wake-up to 1% (ns)
      - tt
      - not run
-     - 17.7
-     - 12.6 (gain)
+     - 17.6
+     - 12.7 (gain)
      - at most 20
    * -
      - ss_cold
      - not run
      - 14.7
-     - 12.6 (gain)
+     - 12.4 (gain)
      -
    * -
      - ss_hot
      - not run
      - 17.3
-     - 13.3 (gain)
+     - 13.1 (gain)
      -
    * -
      - ff_hot
      - not run
-     - 15.6
-     - 12.9 (gain)
+     - 15.4
+     - 13.1 (gain)
      -
    * - Active power (mW)
      - tt
@@ -387,11 +417,12 @@ doc/runs/sfdr_frequency.txt), [NOISE] (``make noise``, doc/runs/noise.txt) and
      - at least 45
 
 The model's bandwidth and feedthrough are its fitted parameters. Its
-wake-up figure is the time at which its gain reaches 1% of the settled value,
-fitted to the transistors' held output under the 23/64 tone, while the
-extracted core's figure is the wake row itself, read with a static input. The
-schematic column has no wake, Vce or loop runs, which were made on the
-extracted core alone.
+wake-up figure is the model's own held output reaching 1% of its settled tone
+under the sequencer's enable timing and the 23/64 tone, with tau_w fitted to
+the transistors' held output under the same tone, while the extracted core's
+figure is the wake row itself, read with a static input. The held window is
+defined in its own section below. The schematic column has no wake, Vce or
+loop runs, which were made on the extracted core alone.
 
 Offset and gain are untrimmed. Over the 10 fixed-seed mismatch samples at tt
 [CI] the input-referred offset spans -32.1 to +27.3 mV with a sigma of
@@ -408,6 +439,43 @@ and 745 uV (43.1 dB) to 10 GHz. The kT/C noise of the two 175 fF hold
 capacitors is 312 uV referred to the pins (50.6 dB). With about 30 GHz of track
 bandwidth, noise above 5 GHz folds into the samples, so 43 dB is the better
 guide. The output buffer's load resistors are the largest contributors.
+
+Held window
+-----------
+
+The held window is the span after CKP falls at the pins in which every one of
+the 64 held samples of the sfdr bench stays within 1% of the tone's amplitude
+of its value at the comparators' decision [CI]. The bench's comparators
+decide 50 ps after CKP falls at the pins, and the rows read the output at 40
+and 49 ps.
+
+.. list-table:: Held window at the output, 29/64 x 10 GHz tone, extracted core [CI]
+   :header-rows: 1
+
+   * - Corner
+     - Start (ps)
+     - End (ps)
+   * - tt
+     - 34.6
+     - 63.5
+   * - ss_cold
+     - 37.8
+     - 65.8
+   * - ss_hot
+     - 42.3
+     - 64.6
+   * - ff_hot
+     - 33.6
+     - 61.9
+   * - tt, 10 mismatch samples
+     - 34.7 to 40.1
+     - 58.3 to 63.5
+
+An ADC that uses SITAR must strobe its comparators between 43 and 58 ps after
+CKP falls at the pins, which lies inside the window at every corner and in
+every sample, less its own comparators' aperture. Before the window the
+output still rings from the hold step (about 3% of the amplitude at 24 ps at
+tt), and after it the next track phase arrives through the output buffer.
 
 Main curves
 -----------
@@ -498,11 +566,16 @@ tt fit.
      - 26.9
      - 22.1
      - 34.0
-   * - k (1/V^2)
-     - -0.52
-     - -0.14
-     - -0.55
-     - -0.88
+   * - kd (1/V^2)
+     - 6.2
+     - 7.1
+     - -0.9
+     - 32.3
+   * - t_a (ps)
+     - 5.0
+     - 8.4
+     - 14.5
+     - 5.2
    * - f_t (dB)
      - -47.9
      - -48.0
@@ -513,44 +586,60 @@ tt fit.
      - 2.74
      - 2.90
      - 2.81
+   * - staircase rms error, kd = 0 and t_a = 5 ps / fitted (uV)
+     - 48.9 / 44.7
+     - 38.5 / 33.4
+     - 82.0 / 81.2
+     - 86.4 / 59.4
    * - SFDR at 23/64, transistors / model (dB)
-     - 64.8 / 64.3
-     - 69.1 / 69.1
-     - 65.4 / 64.4
-     - 60.9 / 60.1
+     - 64.6 / 64.1
+     - 67.7 / 69.0
+     - 64.9 / 63.9
+     - 61.1 / 59.9
    * - SFDR at 29/64, transistors / model (dB)
-     - 65.6 / 64.6
-     - 73.3 / 69.4
-     - 70.2 / 64.9
-     - 61.5 / 60.3
+     - 65.5 / 64.3
+     - 71.3 / 69.3
+     - 70.1 / 64.2
+     - 61.7 / 60.1
    * - gap at 29/64 (dB, at most 3)
-     - 1.02
-     - 3.86 (missed)
-     - 5.26 (missed)
-     - 1.18
+     - 1.21
+     - 1.95
+     - 5.94 (missed)
+     - 1.56
    * - model's lowest SFDR, 0.1 to 4.9 GHz (dB, at least 38)
      - 63.8
      - 68.5
      - 63.4
      - 59.6
+   * - 1% wake after EN_BIAS, transistors under the tone / model (ns)
+     - 12.6 / 12.7
+     - 12.6 / 12.4
+     - 13.3 / 13.1
+     - 12.9 / 13.1
 
 The transistor figures in this table come from the model bench's own run,
 which starts from power-down and integrates with the trapezoidal rule, and
-read 0.3 to 1.3 dB below the sfdr bench's figures in the performance table.
+read 0.1 to 0.4 dB below the sfdr bench's figures in the performance table at
+tt, ss_cold and ff_hot, and 1.8 dB below at ss_hot.
+The staircase error is what is left of the difference between the
+transistors' and the model's held values on the staircase once gain, offset
+and the linear settling terms are taken out.
 
 tau_w is fitted so that the model's gain reaches 1% of its settled value
-when the transistors' held output does under the 23/64 tone (12.6 to 13.3 ns
-after EN_BIAS). That is earlier than the wake row's 14.7 to 17.7 ns, which is
-read with a static input and includes the slow thermal drift of the offset.
+when the transistors' held output does under the 23/64 tone. The wake row is
+read with a static input and includes the slow thermal drift of the offset,
+which the model does not have, so it reads 2 to 5 ns later (the Modes and
+sequencing section says which figure places READY).
 
-At tt and ff_hot the model reads within 1.2 dB of the transistors at 29/64.
-At ss_cold and ss_hot it reads 3.9 and 5.3 dB low, which misses the
-specification's 3 dB: the transistors' held third harmonic falls by about
-5 dB from 23/64 to 29/64 at the slow corners, through an in-phase term that
-arises in the samplers, and the model's static c3 and even track time
-constant have no such term. The model is therefore pessimistic near Nyquist at
-the slow corners. The design notes give the diagnosis and the three fits that
-were tried. Across frequency at tt [SWEEP]:
+The model reads within 2 dB of the transistors at 29/64 at tt, ss_cold and
+ff_hot. At ss_hot it reads 5.9 dB low, which misses the specification's
+3 dB. There the held output is still settling when the comparators decide
+(the held window starts at 42 ps, against 34 to 38 ps at the other corners),
+and the transistors' third harmonic at 29/64 depends on that settling under a
+moving input, which the model's track law does not reproduce. The model is
+pessimistic near Nyquist at ss_hot. The design notes give the staircase, the
+three forms of the law that were tried and their gaps. Across frequency at
+tt [SWEEP]:
 
 .. list-table:: SFDR against input frequency at tt, 300 mVppd, transistors with the extracted core and the model fitted in the same run [SWEEP]
    :header-rows: 1
@@ -563,25 +652,25 @@ were tried. Across frequency at tt [SWEEP]:
      - 3.9
      - 4.9
    * - Transistors (dB)
-     - 64.4
      - 64.3
      - 64.2
-     - 64.3
-     - 65.2
-     - 66.9
+     - 64.1
+     - 64.2
+     - 65.0
+     - 66.5
    * - Model (dB)
      - 63.8
      - 63.8
      - 63.9
-     - 64.1
+     - 64.0
+     - 64.2
      - 64.4
-     - 64.7
 
-Below 3 GHz the two agree within 0.7 dB, because the static c3 sets both. Above
-it the transistors improve by 2.6 dB towards Nyquist while the model stays
-within 1 dB of its static value, the same in-phase term as at the slow
-corners, so the difference grows to 2.1 dB at 4.9 GHz. No tone differs by
-more than 3 dB at tt, and the model was not refitted to this table.
+Below 3 GHz the two agree within 0.6 dB, because the static c3 sets both.
+Above it the transistors improve by 2.3 dB towards Nyquist while the model
+stays within 0.6 dB of its static value, so the difference grows to 2.2 dB
+at 4.9 GHz. No tone differs by more than 3 dB at tt, and nothing was fitted
+to this table.
 
 Emitter-degeneration zero
 -------------------------
@@ -637,7 +726,9 @@ Integration notes
 
 The input termination has no DC path, so the driver must set the input
 common mode (VCC - 0.3 V). The clock must run before READY is trusted, which
-the sequencer's minimum count of 2 ensures. IREF must come from a source with
-compliance, because the macro opens the pin in power-down. Every HBT in the
+the sequencer's minimum count of 2 ensures. The ADC's comparators must
+decide between 43 and 58 ps after CKP falls at the pins (Held window). IREF
+must come from a source with compliance, because the macro opens the pin in
+power-down. Every HBT in the
 macro keeps its collector-emitter voltage at or below 1.5 V through wake-up,
 run and power-down entry, and every base has a DC path in power-down [CI].

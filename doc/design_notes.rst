@@ -287,10 +287,14 @@ With the strobe moved, the ringing between 20 and 30 ps after the hold edge
 stays (2.7% of the amplitude at 24 ps, tt), so it is the output buffer's own
 settling into its load and not kickback. No step of the latch shows at the
 decision: the held output drifts by the same 0.03% per ps on either side of
-it. In scratch sfdr runs on the extracted core the window reads 34.6 to
-63.5 ps at tt and 42.3 to 64.6 ps at ss_hot, and 34.7 to 40.1 ps (start) and
-58.3 to 63.1 ps (end) over the first seven mismatch samples at tt. The held
-SINAD at tt went from 50.6 to 53.2 dB and the SFDR from 66.1 to 65.8 dB.
+it. In the last full run (``.ci/run`` on a clean clone of commit f6a5808) the
+window starts at 33.6 to 42.3 ps over the corners (ss_hot latest) and ends at
+61.9 to 65.8 ps, and over the 10 mismatch samples at tt it starts at 34.7 to
+40.1 ps and ends at 58.3 to 63.5 ps. Against the run before the move, the held
+SINAD went from 50.6 to 53.2 dB at tt and from 40.7 to 42.3 dB at ss_hot.
+The SFDR moved by 0.3 to 0.4 dB at tt, ss_hot and ff_hot, and fell from 74.5
+to 71.3 dB at ss_cold, which stays 31 dB above its limit. No run here
+separates the later read from the moved strobe at ss_cold.
 
 Bench comparator
 ----------------

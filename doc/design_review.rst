@@ -308,3 +308,96 @@ Review of the remaining steps
        every figure; the make targets build the layout first and fail
        without it.
      - ``make crossed``, ``make level-shift``, ``make overrange``
+
+Review of the built macro
+-------------------------
+
+The built macro was read as netlists, benches and CI records, and the plan
+was revised after it. H1 to H8 are the findings on the macro and J1 to J5 on
+the revision. The rows below are the ones that this step answers. H2, H4 and
+H6 (the Vce margin, the wake's thermal tail and CI time), J1 and J3 belong to
+the static-track park, and J4 and J5 to the drawn clock and output buffers,
+which come next. "The last full run" is ``.ci/run`` on a clean clone of
+commit f6a5808.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The datasheet gave the held sample as valid from about 20 to 55 ps
+       after CKP falls at the pins, but in the CI records the held output
+       came within 1% of its amplitude only from 33 to 42 ps, and it rings
+       at about 3% between 20 and 28 ps.
+     - datasheet wrong, window narrow
+     - The sfdr bench prints the held window (window_start_ps,
+       window_end_ps), every sample within 1% of the tone's amplitude of
+       its read at the decision. The datasheet states the window per corner
+       from the last full run (33.6 to 42.3 ps until 61.9 to 65.8 ps at the
+       corners, 58.3 to 63.5 ps at the end over the mismatch samples) and
+       the strobe window an integrator must meet. A project row holds the
+       start at 30 ps as a stretch row. It reads 42.3 ps at ss_hot, so the
+       output buffer's settling is opened in the next step.
+     - sfdr bench at every corner and mismatch sample (window_start)
+   * - H3
+     - The model's track law misses the samplers' acquisition, and
+       model_agreement missed at ss_cold (3.86 dB) and ss_hot (5.26 dB).
+     - row missed
+     - A staircase of 80 levels follows the 29/64 record in the model
+       bench's clocked run, the model is run on the same staircase in
+       Icarus, and its track law is fitted there:
+       tau = tau0 (1 + kd (u - h)^2) with a sampling delay t_a, k dropped.
+       Three forms were tried and recorded (design notes, Acquisition law
+       from a staircase). The row is met at tt, ss_cold and ff_hot (1.2, 2.0
+       and 1.6 dB) and still missed at ss_hot (5.9 dB), where the output is
+       still settling at the read. It stays pending with that figure.
+     - model bench at every corner (model_agreement, model_sfdr); ``make
+       sfdr-frequency`` (doc/runs), every tone within 2.2 dB at tt
+   * - H5
+     - On a fresh clone ``make sfdr`` stopped because the layout was not
+       built, and the start took four commands.
+     - new user blocked
+     - requirements.txt lists the Python packages. ``make sfdr`` and ``make
+       check`` install them, compile the sequencer and draw the core
+       themselves, and the README's start is those two commands.
+       ``.ci/run`` uses the same targets.
+     - ``make sfdr`` on a fresh clone with an empty HOME; ``.ci/run``
+   * - H7
+     - The model's gain reached 1% at 12.6 to 13.3 ns after EN_BIAS, the
+       wake row 14.7 to 17.7 ns, and nothing said which a system simulation
+       should trust.
+     - READY misplaced
+     - The model bench runs the model under the same enable timing and
+       prints its 1% wake (model_wake_ns) beside the transistors' gain wake
+       (wake_gain_ns). The datasheet says to place READY from the wake row,
+       because the model has no thermal drift of the offset.
+     - model bench at every corner; wake bench
+   * - H8
+     - The bench's comparator strobe crossed 22.5 ps after the hold edge at
+       the pins, so the comparators decided on an unsettled sample, and the
+       rows read at 40 and 55 ps, during the latch's regeneration.
+     - rows judge another value than the ADC takes
+     - One strobe subcircuit for every strobed bench, crossing 50 ps after
+       each hold edge at the pins. The rows read at 40 and 49 ps, the later
+       read being the held value at the decision.
+     - sfdr, wake and model benches; ``make overrange`` and ``make
+       sfdr-frequency``
+   * - J2
+     - A flat staircase gives the follower the whole step and no slope at
+       the sampling instant, while a tone gives it only the change over the
+       hold and keeps ramping, so a law cubic in the step, fitted on the
+       staircase and applied to tones, would overstate the term by 10.8 and
+       13.7 dB.
+     - model agreement unproven
+     - The law is fitted inside the model's continuous-time track equation
+       by running the model itself on the staircase. The staircase's edges
+       take turns between mid-hold and three places late in the track
+       phase, so it also shows the approach to each level. The 23/64 record
+       checks the law on a moving input (gaps 0.5 to 1.3 dB) and 29/64 is
+       the row's check, with no parameter taken from either.
+     - model bench at every corner (sfdr_fit_gap_db, sfdr_gap_db)

@@ -11,66 +11,6 @@ SITAR is a 10 GS/s differential track-and-hold hard macro in IHP SG13G2. It sits
  CLK100, REQ, READY_CYCLES ---[sitar_seq]--- EN_BIAS, EN_CLK, READY
 ```
 
-## Results
-
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure per corner beside the schematic and the real-number model, with the main curves.
-
-The first table below is signoff's own summary (spec/table.md) of `signoff run signoff/sitar.toml --release`, run on a clean clone of commit 3030f3f after its `.ci/run` (2026-12-20), and the second that of `.ci/run`'s run of signoff/sitar_core.toml; both are copied unchanged. `.ci/run` itself passed in 28 min 15 s on 8 cores with an empty HOME, ending SIGNOFF OPEN for signoff/sitar.toml and SIGNOFF PASS for signoff/sitar_core.toml; the release run printed the same figures and ended SIGNOFF FAIL, because a release allows no open row. Every bench of signoff/sitar.toml simulates the drawn core's extraction (signoff's own, from the GDS that layout/sitar_core.py draws) with the other four blocks as schematics, which is why signoff labels the rows "on the schematic". Every run solves its own operating point at its own corner and mismatch sample, and every record that a row reads starts after the macro has settled thermally. Figures at a corner are the worst over tt, ss_cold, ss_hot and ff_hot, and the mismatch rows cover 10 fixed-seed samples at tt.
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Tracks and holds: SINAD of the output read twice in every hold window against one fitted sine, typical | at least 30 | 50.577 | dB | tt | 50.577 | 50.577 | met on the schematic |
-| Tracks and holds: SINAD of the output read twice in every hold window against one fitted sine | at least 30 | 40.668 | dB | ss_hot | 40.668 | 50.577 | met on the schematic |
-| Track-mode differential -3 dB bandwidth from the 50 ohm source, core extracted | at least 10 | 22.149 | GHz | ss_hot | 22.149 | 33.98 | met on the schematic |
-| SFDR of the held samples, 300 mVppd 29/64 x 10 GHz tone at 10 GS/s | at least 40 | 61.719 | dB | ff_hot | 61.719 | 74.529 | met on the schematic |
-| SFDR in every fixed-seed mismatch sample at the typical corner | at least 40 | 62.008 | dB | tt sample 9 | 62.008 | 67.633 | met on the schematic |
-| Hold-mode feedthrough at 5 GHz, from a transient held in hold, against the track-mode gain at 5 GHz, core extracted | at most -34 | -45.893 | dB | ff_hot | -48.027 | -45.893 | met on the schematic |
-| From bias enable until the held output stays within 1% of its settled track value, sequencer timing | at most 20 | 17.748 | ns | tt | 14.748 | 17.748 | met on the schematic |
-| Active power from every supply while tracking and holding the tone | at most 180 | 136.23 | mW | tt | 136.23 | 136.23 | met on the schematic |
-| Power-down current into the macro's VCC, VDDL and IREF pins, 85 C and 3.6 V | at most 50 | 11.08 | uA | ss_cold temp=85 vdd=3.6 | 8.8473 | 11.08 | met on the schematic |
-| Model: lowest SFDR over 300 mVppd tones from 0.1 to 4.9 GHz at 10 GS/s, parameters from this corner's block runs | at least 38 | 59.617 | dB | ff_hot | 59.617 | 68.544 | met on the schematic |
-| Magnitude of the difference between model and transistor SFDR at the 29/64 x 10 GHz tone, same corner | at most 3 | 5.258 | dB | ss_hot | 1.0244 | 5.258 | missed on the schematic |
-| Highest collector-emitter voltage of any macro HBT above 10 uA, through wake-up, run and power-down entry | at most 1.5 | 1.476 | V | tt | 1.3781 | 1.476 | met on the schematic |
-| HBT bases with no DC path below 100 kohm to a supply in power-down | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Phase margin of the bias helper loop, the macro's only feedback loop | at least 45 | 74.388 | deg | ff_hot | 74.388 | 77.112 | met on the schematic |
-| Failed checks of the sequencer's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Sequencer outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack of the routed sequencer, slow and fast corners | at least 0 | 3.583 | ns | tt | 3.583 | 3.583 | met |
-| Worst hold slack of the routed sequencer, slow and fast corners | at least 0 | 0.142 | ns | tt | 0.142 | 0.142 | met |
-| Router violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Stretch: track-mode bandwidth | at least 14 | 22.149 | GHz | ss_hot | 22.149 | 33.98 | met on the schematic (stretch) |
-| Stretch: SFDR on transistors | at least 45 | 61.719 | dB | ff_hot | 61.719 | 74.529 | met on the schematic (stretch) |
-| Untrimmed input-referred offset, each mismatch sample | no limit | 8.2093 | mV | tt sample 1 | -32.091 | 27.306 | measured on the schematic (stretch) |
-| Mismatch sigma of the untrimmed input-referred offset | no limit | 18.602 | mV | tt, sigma of 10 samples | 18.602 | 18.602 | measured on the schematic (stretch) |
-| Highest collector-emitter voltage of any bench comparator HBT above 10 uA, through wake-up, run and power-down entry | at most 1.5 | 1.1329 | V | ss_cold | 1.0087 | 1.1329 | met on the schematic |
-| Design target for the mismatch sigma of the untrimmed input-referred offset | at most 10 | 18.602 | mV | tt, sigma of 10 samples | 18.602 | 18.602 | missed on the schematic (stretch) |
-| Design target for the relative mismatch sigma of the static gain | at most 0.02 | 0.016638 |  | tt, sigma/mean of 10 samples | 0.016638 | 0.016638 | met on the schematic (stretch) |
-
-One row is missed: the model's agreement with the transistors at the 29/64 tone, 3.9 dB at ss_cold and 5.3 dB at ss_hot against 3 dB (1.0 dB at tt and 1.2 dB at ff_hot). It stands in signoff/pending with the reason, so the macro's configuration ends SIGNOFF OPEN, and `--release` does not pass. The design notes (Model agreement at the slow corners) give the diagnosis and the three fits that were tried. The offset sigma also misses its 10 mV design target (a stretch row, printed and not gating); the design notes give the contributors.
-
-The drawn core's own configuration, signoff/sitar_core.toml, passes DRC and LVS, and holds its feedthrough row on the extraction alone, the other blocks as schematics.
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Hold-mode feedthrough at 5 GHz, from a transient held in hold, against the track-mode gain at 5 GHz, core drawn and extracted, the other blocks as schematic | at most -34 | -45.893 | dB | ff_hot | -48.027 | -45.893 | met |
-
-Four planted faults are shown caught in the same run: C_FF wired to its own side in schematic and layout (feedthrough, -21.9 to -23.9 dB against -34 dB at every corner) and one C_FF base drawn to the wrong side in the layout alone (LVS), both in signoff/sitar_core.toml; R_ED entered as ten units side by side in schematic and layout (the model's SFDR, 28.0 to 34.3 dB against 38 dB at every corner) and the sequencer's count no longer clamped below 2 (the logic bench, 288 failed checks), both in signoff/sitar.toml. Runs outside the locked corners (crossed corners, the level shifters' worst supply pair, twice full scale, SFDR against frequency, the schematic core, noise and the degeneration zero) are recorded in doc/runs/ and summarised in the design notes and the datasheet.
-
-## Layout of the repository
-
-| Path | Contents |
-|---|---|
-| ip/ | one hand-written SPICE subcircuit per block, and the top level ip/sitar.sp that connects them |
-| layout/ | the klayout.db script that draws the core (sitar_core) and the script that plots it |
-| rtl/ | the power-up sequencer, sitar_seq.sv, and the real-number model of the macro, sitar_model.sv |
-| flow/ | the sequencer's settings, constraints and timing script for the stock OpenROAD flow |
-| benches/ | ngspice testbenches, the templates that the command benches fill in, the comparator pair that loads the output, the bench's reference-current mirror, and the SystemVerilog testbenches of the model (benches/model/) and the sequencer (benches/logic/) |
-| benches/records/ | the configurations of the recorded runs outside the locked corners |
-| scripts/ | measurement scripts (Python with numpy), the command benches and the datasheet's plotting script |
-| tests/ | tests of the measurement scripts; inputs written here are in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | sign-off configurations (the macro and the drawn core), the locked limits and the pending list |
-| doc/ | datasheet, design review, design notes, recorded runs and figures |
-
 ## Getting started
 
 The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, KLayout, Magic, Netgen, and OpenROAD with the OpenROAD-flow-scripts in `$FLOW_HOME` (platform ihp-sg13g2), and Python 3 with pip. `signoff` is the project's sign-off tool: its last line `SIGNOFF PASS` is the only sign-off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
@@ -103,3 +43,65 @@ Recorded runs outside CI keep their output in doc/runs/, with a hash of the netl
 | `make figures` | the runs behind the datasheet's curves, then doc/figures/*.png (scripts/plot_datasheet.py) |
 
 `make layout-figure` redraws doc/figures/sitar_core_layout.png from the GDS.
+
+## Results
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure per corner beside the schematic and the real-number model, with the main curves.
+
+The first table below is signoff's own summary (spec/table.md) of `signoff run signoff/sitar.toml --release`, run on a clean clone of commit f6a5808 after its `.ci/run` (2026-12-20), and the second that of `signoff run signoff/sitar_core.toml --release` on the same clone; both are copied unchanged. `.ci/run` itself passed in 18 min 35 s on 8 cores (124 CPU-minutes) with an empty HOME, ending SIGNOFF OPEN for signoff/sitar.toml and SIGNOFF PASS for signoff/sitar_core.toml, with the same figures. The release run of signoff/sitar_core.toml ended SIGNOFF PASS. The release run of signoff/sitar.toml ended SIGNOFF FAIL, because a release allows no open row and one row is missed. Every bench of signoff/sitar.toml simulates the drawn core's extraction (signoff's own, from the GDS that layout/sitar_core.py draws) with the other four blocks as schematics, which is why signoff labels the rows "on the schematic". Every run solves its own operating point at its own corner and mismatch sample, and every record that a row reads starts after the macro has settled thermally. Figures at a corner are the worst over tt, ss_cold, ss_hot and ff_hot, and the mismatch rows cover 10 fixed-seed samples at tt. The bench's comparators decide 50 ps after each hold edge at the pins, and the rows read the held output at 40 and 49 ps.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Tracks and holds: SINAD of the output read twice in every hold window against one fitted sine, typical | at least 30 | 53.174 | dB | tt | 53.174 | 53.174 | met on the schematic |
+| Tracks and holds: SINAD of the output read twice in every hold window against one fitted sine | at least 30 | 42.326 | dB | ss_hot | 42.326 | 53.174 | met on the schematic |
+| Track-mode differential -3 dB bandwidth from the 50 ohm source, core extracted | at least 10 | 22.149 | GHz | ss_hot | 22.149 | 33.98 | met on the schematic |
+| SFDR of the held samples, 300 mVppd 29/64 x 10 GHz tone at 10 GS/s | at least 40 | 62.117 | dB | ff_hot | 62.117 | 71.901 | met on the schematic |
+| SFDR in every fixed-seed mismatch sample at the typical corner | at least 40 | 62.922 | dB | tt sample 9 | 62.922 | 67.222 | met on the schematic |
+| Hold-mode feedthrough at 5 GHz, from a transient held in hold, against the track-mode gain at 5 GHz, core extracted | at most -34 | -45.893 | dB | ff_hot | -48.027 | -45.893 | met on the schematic |
+| From bias enable until the held output stays within 1% of its settled track value, sequencer timing | at most 20 | 17.646 | ns | tt | 14.746 | 17.646 | met on the schematic |
+| Active power from every supply while tracking and holding the tone | at most 180 | 136.23 | mW | tt | 136.23 | 136.23 | met on the schematic |
+| Power-down current into the macro's VCC, VDDL and IREF pins, 85 C and 3.6 V | at most 50 | 11.08 | uA | ss_cold temp=85 vdd=3.6 | 8.8473 | 11.08 | met on the schematic |
+| Model: lowest SFDR over 300 mVppd tones from 0.1 to 4.9 GHz at 10 GS/s, parameters from this corner's block runs | at least 38 | 59.617 | dB | ff_hot | 59.617 | 68.544 | met on the schematic |
+| Magnitude of the difference between model and transistor SFDR at the 29/64 x 10 GHz tone, same corner | at most 3 | 5.9437 | dB | ss_hot | 1.211 | 5.9437 | missed on the schematic |
+| Highest collector-emitter voltage of any macro HBT above 10 uA, through wake-up, run and power-down entry | at most 1.5 | 1.4761 | V | tt | 1.3777 | 1.4761 | met on the schematic |
+| HBT bases with no DC path below 100 kohm to a supply in power-down | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Phase margin of the bias helper loop, the macro's only feedback loop | at least 45 | 74.388 | deg | ff_hot | 74.388 | 77.112 | met on the schematic |
+| Failed checks of the sequencer's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Sequencer outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack of the routed sequencer, slow and fast corners | at least 0 | 3.583 | ns | tt | 3.583 | 3.583 | met |
+| Worst hold slack of the routed sequencer, slow and fast corners | at least 0 | 0.142 | ns | tt | 0.142 | 0.142 | met |
+| Router violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Stretch: track-mode bandwidth | at least 14 | 22.149 | GHz | ss_hot | 22.149 | 33.98 | met on the schematic (stretch) |
+| Stretch: SFDR on transistors | at least 45 | 62.117 | dB | ff_hot | 62.117 | 71.901 | met on the schematic (stretch) |
+| Untrimmed input-referred offset, each mismatch sample | no limit | 8.2093 | mV | tt sample 1 | -32.091 | 27.306 | measured on the schematic (stretch) |
+| Mismatch sigma of the untrimmed input-referred offset | no limit | 18.602 | mV | tt, sigma of 10 samples | 18.602 | 18.602 | measured on the schematic (stretch) |
+| Highest collector-emitter voltage of any bench comparator HBT above 10 uA, through wake-up, run and power-down entry | at most 1.5 | 1.1287 | V | ss_cold | 1.0079 | 1.1287 | met on the schematic |
+| Design target for the mismatch sigma of the untrimmed input-referred offset | at most 10 | 18.602 | mV | tt, sigma of 10 samples | 18.602 | 18.602 | missed on the schematic (stretch) |
+| Design target for the relative mismatch sigma of the static gain | at most 0.02 | 0.016638 |  | tt, sigma/mean of 10 samples | 0.016638 | 0.016638 | met on the schematic (stretch) |
+| Held window: first instant after the hold edge at the pins from which every held sample stays within 1% of the tone's amplitude of its read at the comparators' decision | at most 30 | 42.323 | ps | ss_hot | 33.564 | 42.323 | missed on the schematic (stretch) |
+
+One row is missed: the model's agreement with the transistors at the 29/64 tone, 5.9 dB at ss_hot against 3 dB (1.2 dB at tt, 2.0 dB at ss_cold and 1.6 dB at ff_hot). It stands in signoff/pending with the reason, so the macro's configuration ends SIGNOFF OPEN and `--release` does not pass. The model's track law comes from a staircase of levels in the model bench's clocked run, and three forms of it were tried; at ss_hot the held output is still settling when the comparators decide, which no track law reproduces (design notes, Acquisition law from a staircase). Two stretch rows are missed and gate nothing: the held window starts 33.6 to 42.3 ps after the hold edge against the 30 ps target, and the offset sigma is 18.6 mV against 10 mV.
+
+The drawn core's own configuration, signoff/sitar_core.toml, passes DRC and LVS, and holds its feedthrough row on the extraction alone, the other blocks as schematics.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Hold-mode feedthrough at 5 GHz, from a transient held in hold, against the track-mode gain at 5 GHz, core drawn and extracted, the other blocks as schematic | at most -34 | -45.893 | dB | ff_hot | -48.027 | -45.893 | met |
+
+Four planted faults are shown caught in the same runs: C_FF wired to its own side in schematic and layout (feedthrough, -21.9 to -23.9 dB against -34 dB at every corner) and one C_FF base drawn to the wrong side in the layout alone (LVS), both in signoff/sitar_core.toml; R_ED entered as ten units side by side in schematic and layout (the model's SFDR, 28.0 to 34.3 dB against 38 dB at every corner) and the sequencer's count no longer clamped below 2 (the logic bench, 288 failed checks), both in signoff/sitar.toml. Runs outside the locked corners (crossed corners, the level shifters' worst supply pair, twice full scale, SFDR against frequency, the schematic core, noise and the degeneration zero) are recorded in doc/runs/ and summarised in the design notes and the datasheet.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| ip/ | one hand-written SPICE subcircuit per block, and the top level ip/sitar.sp that connects them |
+| layout/ | the klayout.db script that draws the core (sitar_core) and the script that plots it |
+| rtl/ | the power-up sequencer, sitar_seq.sv, and the real-number model of the macro, sitar_model.sv |
+| flow/ | the sequencer's settings, constraints and timing script for the stock OpenROAD flow |
+| benches/ | ngspice testbenches, the templates that the command benches fill in, the comparator pair that loads the output, the bench's reference-current mirror, and the SystemVerilog testbenches of the model (benches/model/) and the sequencer (benches/logic/) |
+| benches/records/ | the configurations of the recorded runs outside the locked corners |
+| scripts/ | measurement scripts (Python with numpy), the command benches and the datasheet's plotting script |
+| tests/ | tests of the measurement scripts; inputs written here are in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | sign-off configurations (the macro and the drawn core), the locked limits and the pending list |
+| doc/ | datasheet, design review, design notes, recorded runs and figures |
+| requirements.txt | the Python packages of the benches, the tests and the layout script (requirements-figures.txt: those of the datasheet's figures) |
