@@ -566,3 +566,14 @@ Patches for scratch copies are applied with ``patch -p1``. Icarus 13 rejects
 string operands in ``?:``, ``inside`` and ``%p`` on arrays, so the testbench
 uses plain fields and ``if`` statements, and some vvp run-time errors print
 ``ERROR:`` yet exit 0, so the bench script scans the output as well.
+
+New user's start
+----------------
+
+On a fresh clone ``make sfdr`` stopped with "there is no file
+build/gds/sitar_core.gds", because the main job's target built the sequencer
+but not the layout that signoff extracts, and the Python packages had to be
+installed by hand first. Both ``make sfdr`` and ``make check`` now depend on
+the whole build, which installs the packages of requirements.txt, compiles
+the sequencer and draws the core. ``make sfdr`` on a fresh clone with an
+empty HOME ran through to its figures, and ``.ci/run`` uses the same targets.
