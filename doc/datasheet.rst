@@ -60,7 +60,7 @@ Pins
      - out
      - common mode about VCC - 1.2 V, about 250 mVppd at full scale
      - Drives a comparator pair of about 100 fF per side with wiring. The
-       held sample is within 1% from 34 to 64 ps after CKP falls at the pins
+       held sample is within 1% from 35 to 63 ps after CKP falls at the pins
        at tt. The comparators must decide between 43 and 58 ps after CKP
        falls, which covers every corner and mismatch sample (see Held
        window).
@@ -118,12 +118,13 @@ Default conditions
 ------------------
 
 Unless a figure says otherwise: VCC 3.3 V, VDDL 1.2 V, 27 C, typical process
-(tt), IREF 100 uA from a PMOS mirror, a 300 mVppd tone at the pins from a
-50 ohm source per side, a 10 GHz clock from 50 ohm with 20 ps edges, and the
+(tt), IREF 100 uA from a PMOS mirror, a 300 mVppd tone at the pins from a 50
+ohm source per side, a 10 GHz clock from 50 ohm with 20 ps edges, and the
 bench's comparator pair (cascoded npn preamplifier and latch, deciding 50 ps
-after each hold edge at the pins) as the load. The corners are tt, ss_cold (ss, 3.0 V, -40 C, slow resistors,
-capacitors and HBTs), ss_hot (the same at 85 C) and ff_hot (ff, 3.6 V, 85 C,
-fast resistors and HBTs with slow capacitors).
+after each hold edge at the pins) as the load. The corners are tt, ss_cold
+(ss, 3.0 V, -40 C, slow resistors, capacitors and HBTs), ss_hot (the same at
+85 C) and ff_hot (ff, 3.6 V, 85 C, fast resistors and HBTs with slow
+capacitors).
 
 Modes and sequencing
 --------------------
