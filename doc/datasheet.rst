@@ -475,8 +475,10 @@ and 49 ps.
 An ADC that uses SITAR must strobe its comparators between 43 and 58 ps after
 CKP falls at the pins, which lies inside the window at every corner and in
 every sample, less its own comparators' aperture. Before the window the
-output still rings from the hold step (about 3% of the amplitude at 24 ps at
-tt), and after it the next track phase arrives through the output buffer.
+output still rings from the hold step (2.7% of the amplitude, rms over the
+samples, at 24 ps at tt, from a scratch sfdr run that printed the same
+figures as [CI]), and after it the next track phase arrives through the output
+buffer.
 
 Main curves
 -----------

@@ -284,10 +284,11 @@ output at 40 ps and at 49 ps, the later read being the value that the
 comparators take. The sfdr bench prints the held window around that read.
 
 With the strobe moved, the ringing between 20 and 30 ps after the hold edge
-stays (2.7% of the amplitude at 24 ps, tt), so it is the output buffer's own
-settling into its load and not kickback. No step of the latch shows at the
-decision: the held output drifts by the same 0.03% per ps on either side of
-it. In the last full run (``.ci/run`` on a clean clone of commit f6a5808) the
+stays (2.7% of the amplitude, rms over the 64 samples, at 24 ps at tt), so it
+is the output buffer's own settling into its load and not kickback. No step
+of the latch shows at the decision: the held output drifts by the same 0.03%
+per ps on either side of it (both from a scratch sfdr run at tt on the
+extracted core, which printed the same figures as the full run). In the last full run (``.ci/run`` on a clean clone of commit f6a5808) the
 window starts at 33.6 to 42.3 ps over the corners (ss_hot latest) and ends at
 61.9 to 65.8 ps, and over the 10 mismatch samples at tt it starts at 34.7 to
 40.1 ps and ends at 58.3 to 63.5 ps. Against the run before the move, the held
