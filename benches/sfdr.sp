@@ -40,21 +40,27 @@ XSTB stp stn vccb sitar_strobe decide=110p
 XCMP outp outn stp stn vccb 0 sitar_comparator_pair
 
 * The run starts from the static operating point and every HBT then heats to
-* its clocked dissipation with about 5 ns, so the record starts at 25 ns.
+* its clocked dissipation with about 5 ns. The record starts at `settle`, a
+* whole number of clock periods, which make sfdr-settling moves with --at.
+.param settle=25n
+.csparam settle={settle}
 .control
 save v(outp) v(outn) v(inp) v(inn) v(vcc) v(vddl) v(iref) i(VCC) i(VDDL) i(VIREF)
-tran 0.5p 31.5n 24n 2p
+let begin = settle - 1n
+let finish = settle + 6.5n
+tran 0.5p $&finish $&begin 2p
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 let pvcc = -v(vcc)*i(VCC)
 let pvddl = -v(vddl)*i(VDDL)
 let piref = v(iref)*i(VIREF)
-meas tran p_vcc avg pvcc from=25n to=31.5n
-meas tran p_vddl avg pvddl from=25n to=31.5n
-meas tran p_iref avg piref from=25n to=31.5n
+meas tran p_vcc avg pvcc from=$&settle to=$&finish
+meas tran p_vddl avg pvddl from=$&settle to=$&finish
+meas tran p_iref avg piref from=$&settle to=$&finish
 echo "supply_vcc_w = $&p_vcc"
 echo "supply_vddl_w = $&p_vddl"
 echo "supply_iref_w = $&p_iref"
+echo "settle_s = $&settle"
 linearize vout vin
 wrdata sfdr_out.txt vout vin
 .endc

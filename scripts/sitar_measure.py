@@ -155,6 +155,66 @@ def worst_spur(samples, cycles):
     return 10 * math.log10(fundamental / spurs[spur]), spur
 
 
+def harmonic_amplitudes(samples, frequency, orders):
+    """Amplitude of each harmonic order of a tone at a known frequency, by a least-squares fit.
+
+    The frequency is in cycles per sample, so the record need not hold a whole
+    number of cycles. Each harmonic folds into the first Nyquist zone, and
+    orders that fold onto DC, Nyquist or one another cannot be told apart.
+    Returns {order: amplitude}, with an offset fitted alongside.
+    """
+    samples = np.asarray(samples, dtype=float)
+    count = samples.size
+    folded = {}
+    for order in orders:
+        alias = (order * frequency) % 1.0
+        alias = min(alias, 1.0 - alias)
+        if alias < 1e-9 or abs(alias - 0.5) < 1e-9:
+            raise MeasureError(f"harmonic {order} folds onto DC or Nyquist")
+        if any(abs(alias - other) < 1e-9 for other in folded.values()):
+            raise MeasureError(f"harmonic {order} folds onto another order")
+        folded[order] = alias
+    if count < 2 * len(folded) + 2:
+        raise MeasureError("too few samples for the harmonics fitted")
+    index = np.arange(count)
+    columns = [np.ones(count)]
+    for alias in folded.values():
+        columns += [np.cos(2 * math.pi * alias * index), np.sin(2 * math.pi * alias * index)]
+    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)
+    return {order: math.hypot(coefficients[1 + 2 * place], coefficients[2 + 2 * place])
+            for place, order in enumerate(folded)}
+
+
+def fitted_sfdr(samples, frequency, orders=(1, 2, 3, 4, 5)):
+    """SFDR against the largest fitted harmonic, and its order, for a record of any length."""
+    if 1 not in orders or len(orders) < 2:
+        raise MeasureError("the fit needs the fundamental and at least one harmonic")
+    amplitudes = harmonic_amplitudes(samples, frequency, orders)
+    if amplitudes[1] == 0:
+        raise MeasureError("no signal at the tone's frequency")
+    worst = max((order for order in amplitudes if order != 1), key=amplitudes.get)
+    if amplitudes[worst] == 0:
+        return math.inf, worst
+    return 20 * math.log10(amplitudes[1] / amplitudes[worst]), worst
+
+
+def half_sfdrs(samples, cycles, orders=(1, 2, 3, 4, 5)):
+    """SFDR of the first and second half of a coherent record, each fitted at the tone's frequency.
+
+    A half of a record of `cycles` tone periods holds no whole number of
+    periods when `cycles` is odd, so each half is fitted rather than
+    transformed.
+    """
+    samples = np.asarray(samples, dtype=float)
+    count = samples.size
+    if count % 2:
+        raise MeasureError("a record with an odd number of samples has no halves")
+    frequency = cycles / count
+    half = count // 2
+    return (fitted_sfdr(samples[:half], frequency, orders)[0],
+            fitted_sfdr(samples[half:], frequency, orders)[0])
+
+
 def sfdr_db(samples, cycles):
     """SFDR of a coherent record: fundamental bin against the largest other bin but DC."""
     return worst_spur(samples, cycles)[0]

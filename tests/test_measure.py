@@ -58,6 +58,70 @@ def test_sfdr_rejects_tone_sharing_a_factor():
         measure.sfdr_db(coherent({16: 1.0}), 16)
 
 
+# SFDR of a record too short to be coherent
+
+def tones(amplitudes, count, frequency=29 / 64, start=0):
+    """Sum of a tone's harmonics, order -> amplitude, sampled from index `start` on."""
+    index = start + np.arange(count)
+    return sum(amp * np.cos(2 * np.pi * order * frequency * index + 0.3 * order)
+               for order, amp in amplitudes.items())
+
+
+def test_fitted_sfdr_of_a_half_record():
+    # 32 samples hold 14.5 periods of the tone, so no bin of an FFT sits on it
+    sfdr, order = measure.fitted_sfdr(tones({1: 1.0, 3: 0.01}, 32), 29 / 64)
+    assert sfdr == pytest.approx(40.0, abs=0.01)
+    assert order == 3
+
+
+def test_fitted_sfdr_gains_six_db_when_the_spur_halves():
+    base = measure.fitted_sfdr(tones({1: 1.0, 3: 0.01}, 32) + 0.2, 29 / 64)[0]
+    halved = measure.fitted_sfdr(tones({1: 1.0, 3: 0.005}, 32) + 0.2, 29 / 64)[0]
+    assert halved - base == pytest.approx(6.02, abs=0.01)
+
+
+@pytest.mark.parametrize("spurs, worst", [({3: 0.01, 5: 0.004}, 3), ({3: 0.004, 5: 0.01}, 5),
+                                          ({2: 0.004, 4: 0.01}, 4), ({2: 0.01, 4: 0.004}, 2)])
+def test_fitted_sfdr_picks_the_larger_harmonic_in_either_order(spurs, worst):
+    sfdr, order = measure.fitted_sfdr(tones({1: 1.0, **spurs}, 32), 29 / 64)
+    assert order == worst
+    assert sfdr == pytest.approx(40.0, abs=0.01)
+
+
+def test_fitted_sfdr_rejects_harmonics_that_fold_together():
+    # at a quarter of the sampling rate the second harmonic folds onto Nyquist
+    with pytest.raises(measure.MeasureError):
+        measure.fitted_sfdr(tones({1: 1.0}, 32, 0.25), 0.25)
+    with pytest.raises(measure.MeasureError):
+        measure.fitted_sfdr(tones({1: 1.0}, 32, 0.2), 0.2, (1, 2, 3))
+
+
+def test_fitted_sfdr_needs_a_tone_and_enough_samples():
+    with pytest.raises(measure.MeasureError):
+        measure.fitted_sfdr(np.zeros(32), 29 / 64)
+    with pytest.raises(measure.MeasureError):
+        measure.fitted_sfdr(tones({1: 1.0}, 8), 29 / 64)
+
+
+@pytest.mark.parametrize("first, second", [(0.01, 0.02), (0.02, 0.01)])
+def test_half_sfdrs_keep_each_half_apart(first, second):
+    record = np.concatenate([tones({1: 1.0, 3: first}, 32), tones({1: 1.0, 3: second}, 32, start=32)])
+    halves = measure.half_sfdrs(record, 29)
+    assert halves[0] == pytest.approx(-20 * math.log10(first), abs=0.01)
+    assert halves[1] == pytest.approx(-20 * math.log10(second), abs=0.01)
+
+
+def test_half_sfdrs_of_a_coherent_record_agree_with_its_spectrum():
+    record = coherent({29: 1.0, 23: 0.003, 6: 0.001})
+    full = measure.sfdr_db(record, 29)
+    assert measure.half_sfdrs(record, 29) == pytest.approx((full, full), abs=0.01)
+
+
+def test_half_sfdrs_reject_an_odd_record():
+    with pytest.raises(measure.MeasureError):
+        measure.half_sfdrs(coherent({29: 1.0}, 63), 29)
+
+
 # SINAD of held reads
 
 def test_hold_sinad_known_error():
