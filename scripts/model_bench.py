@@ -224,6 +224,13 @@ def static_curve(x1, y1, y3):
     return gain, 4 * third / (gain * amplitude ** 3), quadrature
 
 
+def curve_sfdr(gain, c3, amplitude=0.15, cycles=CHECK_CYCLES, count=RECORD):
+    """SFDR of y = g (x + c3 x^3) alone on a coherent tone of the given amplitude at the pins."""
+    phase = 2 * math.pi * cycles * np.arange(count) / count
+    samples = amplitude * np.sin(phase + 0.3)
+    return measure.sfdr_db(gain * (samples + c3 * samples ** 3), cycles)
+
+
 def third_phasor(samples, cycles):
     """Third harmonic of a coherent held record over its fundamental, in the fundamental's phase."""
     samples = np.asarray(samples, dtype=float)
@@ -454,6 +461,21 @@ def deck_maker():
     return deck, includes, cells
 
 
+def track_deck(deck):
+    """The whole track path under a slow tone, clock held in track and comparator pair idle."""
+    return deck("static curve in track", tone(TRACK_CYCLES / (RECORD * PERIOD)), TRACK_CLOCK, ENABLED,
+                TRACK_CONTROL, IDLE)
+
+
+def track_curve(folder):
+    """g, c3 and c3's quadrature share from the track run's record in folder."""
+    track = measure.read_columns(os.path.join(folder, "track_out.txt"), 4)
+    window = RECORD * PERIOD
+    x1, = harmonics(track[:, 0], track[:, 3], TRACK_START, window, TRACK_CYCLES, TRACK_POINTS, (1,))
+    y1, y3 = harmonics(track[:, 0], track[:, 1], TRACK_START, window, TRACK_CYCLES, TRACK_POINTS)
+    return static_curve(x1, y1, y3)
+
+
 def transistor_runs(folder):
     level = wake_bench.vdig()
     deck, includes, cells = deck_maker()
@@ -476,8 +498,7 @@ def transistor_runs(folder):
 
     decks = [
         ("ac", ac_deck(includes)),
-        ("track", deck("static curve in track", tone(TRACK_CYCLES / (RECORD * PERIOD)), TRACK_CLOCK,
-                       ENABLED, TRACK_CONTROL, IDLE)),
+        ("track", track_deck(deck)),
         ("clocked", deck("wake-up from power-down under 23/64 x 10 GHz, then 29/64 and a staircase",
                          clocked_input(fit_frequency, check_frequency, SWITCH, quiet, points),
                          clock_sources(),
@@ -486,11 +507,7 @@ def transistor_runs(folder):
     logs = dict(zip([name for name, _ in decks], run_decks(folder, decks)))
 
     ac = ac_post.figures(folder)
-    track = measure.read_columns(os.path.join(folder, "track_out.txt"), 4)
-    window = RECORD * PERIOD
-    x1, = harmonics(track[:, 0], track[:, 3], TRACK_START, window, TRACK_CYCLES, TRACK_POINTS, (1,))
-    y1, y3 = harmonics(track[:, 0], track[:, 1], TRACK_START, window, TRACK_CYCLES, TRACK_POINTS)
-    gain, c3, quadrature = static_curve(x1, y1, y3)
+    gain, c3, quadrature = track_curve(folder)
 
     fit_reads = held(folder, "clocked_out.txt", FIT_HOLD)
     check_reads = held(folder, "clocked_out.txt", CHECK_HOLD)

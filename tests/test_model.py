@@ -43,6 +43,24 @@ def test_static_curve_of_an_inverting_path():
     assert fitted == pytest.approx(-0.5, rel=1e-2)
 
 
+@pytest.mark.parametrize("c3, expected", [(-0.5, 50.945), (0.5, 51.092), (-1.0, 44.851)])
+def test_curve_sfdr_of_a_known_cubic(c3, expected):
+    # third over fundamental is (c3 A^2 / 4) / (1 + 3 c3 A^2 / 4) at A = 0.15 V
+    assert model_bench.curve_sfdr(0.84, c3) == pytest.approx(expected, abs=0.01)
+
+
+def test_curve_sfdr_ignores_the_gain_and_follows_the_amplitude():
+    assert model_bench.curve_sfdr(0.5, -0.5) == pytest.approx(model_bench.curve_sfdr(1.0, -0.5), abs=1e-6)
+    # twice the amplitude, four times the third over the fundamental
+    assert (model_bench.curve_sfdr(1.0, -0.5, amplitude=0.075)
+            - model_bench.curve_sfdr(1.0, -0.5)) == pytest.approx(12.1, abs=0.1)
+
+
+def test_curve_sfdr_on_a_tone_sharing_a_factor_fails():
+    with pytest.raises(measure.MeasureError):
+        model_bench.curve_sfdr(1.0, -0.5, cycles=16)
+
+
 def test_harmonics_outside_record_fail():
     time, vout, _ = track_record(1.0, 0.0)
     with pytest.raises(measure.MeasureError):
