@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 
 .PHONY: all python rtl layout layout-figure sfdr test check level-shift overrange crossed sfdr-frequency \
-	figures ed-zero noise schematic clean
+	sfdr-settling figures ed-zero noise schematic clean
 
 all: python rtl layout
 
@@ -66,8 +66,9 @@ check: all test
 	  tail -n 1 $(BUILD)/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || exit 1; \
 	done
 
-# recorded runs outside the locked corners, with the extracted core
-level-shift overrange crossed sfdr-frequency: layout
+# recorded runs outside the locked corners, and the sfdr bench's settling time
+# against shorter ones, with the extracted core
+level-shift overrange crossed sfdr-frequency sfdr-settling: layout
 	$(PYTHON) scripts/record_runs.py $(subst -,_,$@) > $(BUILD)/$@.txt
 	mv $(BUILD)/$@.txt doc/runs/$(subst -,_,$@).txt
 	cat doc/runs/$(subst -,_,$@).txt

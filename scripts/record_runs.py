@@ -8,12 +8,24 @@ import subprocess
 import sys
 from dataclasses import dataclass, field
 
+import sitar_measure as measure
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "benches/records/records.toml"
 SIGNOFF = "signoff/sitar.toml"
 LOCKED = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 CROSSED = ["ss_cold_3v6", "ff_hot_3v0", "ff_cold_3v6", "rc_fast_hbt_slow", "rc_slow_hbt_fast",
            "sf_cold", "fs_hot"]
+
+
+# The sfdr bench's own settling time and the shorter ones that make
+# sfdr-settling sets beside it. A shorter one is kept only where it, and every
+# later one listed, reads within 0.5 dB of the bench's own SFDR at every corner
+# with the record's halves within 1 dB.
+SETTLE_FULL_NS = 25
+SETTLE_SHORT_NS = (22, 19)
+SETTLE_MATCH_DB = 0.5
+HALVES_DB = 1.0
 
 
 @dataclass
@@ -39,12 +51,16 @@ RECORDS = {
                   Run(SIGNOFF, ["pd"], LOCKED, ["--schematic", "--samples", "0"], "pd", cores=2)],
     "noise": [Run(CONFIG, ["rppd_noise", "noise"], ["tt"])],
     "sfdr_frequency": [Run(CONFIG, ["sfdr_frequency"], ["tt"])],
+    "sfdr_settling": [Run(CONFIG, ["sfdr"], LOCKED, ["--at", "settle=" + ",".join(
+        f"{value}n" for value in (SETTLE_FULL_NS, *SETTLE_SHORT_NS))])],
 }
 # records whose run leaves a table; the rest of the record is then kept as comments
 TABLES = {"sfdr_frequency": "sfdr_frequency.txt"}
 
 NOTES = {
     "sfdr_frequency": ["Extracted core at tt beside the model with this run's own fitted parameters."],
+    "sfdr_settling": ["Extracted core. The sfdr bench's record starts after each settling time from the",
+                      "static operating point; the difference is from the record after the bench's own."],
     "figures": ["Extracted core. scripts/plot_datasheet.py draws doc/figures/ from these runs."],
     "schematic": ["Core as schematic (--schematic), the datasheet's schematic column."],
     "noise": ["An estimate from .noise with the clock held in track, extracted core: ngspice's devices",
@@ -72,6 +88,47 @@ def netlists(out, label=""):
         extra = f", header {digest(header)}" if os.path.exists(header) else ""
         lines.append(f"netlist {prefix}{run}: cells {digest(cells)}{extra}")
     return lines
+
+
+def settling_runs(out):
+    """{corner: {settle_ns: (sfdr_db, halves_db)}} from the sfdr runs under out/spec/sfdr."""
+    found = {}
+    for log in sorted(glob.glob(os.path.join(out, "spec", "sfdr", "*", "run.log"))):
+        folder = os.path.dirname(log)
+        corner = os.path.basename(folder).partition("_settle_")[0]
+        settle = measure.read_figures(log, ["settle_s"])["settle_s"]
+        post = measure.read_figures(os.path.join(folder, "post.log"), ["sfdr_db", "sfdr_halves_db"])
+        found.setdefault(corner, {})[round(settle * 1e9, 3)] = (post["sfdr_db"], post["sfdr_halves_db"])
+    return found
+
+
+def settling_table(found, corners=LOCKED, full=SETTLE_FULL_NS, short=SETTLE_SHORT_NS,
+                   match=SETTLE_MATCH_DB, halves_limit=HALVES_DB):
+    """Lines of the settling record, and the shortest settling kept by the rule above."""
+    missing = [f"{corner} at {settle} ns" for corner in corners for settle in (full, *short)
+               if settle not in found.get(corner, {})]
+    if missing:
+        raise measure.MeasureError(f"no sfdr run for {', '.join(missing)}")
+    lines = ["corner    settle_ns  sfdr_db  difference_db  halves_db"]
+    worst, split = {}, {}
+    for corner in corners:
+        reference = found[corner][full][0]
+        for settle in (full, *short):
+            sfdr, halves = found[corner][settle]
+            difference = sfdr - reference
+            worst[settle] = max(worst.get(settle, 0.0), abs(difference))
+            split[settle] = max(split.get(settle, 0.0), halves)
+            lines.append(f"{corner:<9} {settle:>9g} {sfdr:>8.2f} {difference:>+14.2f} {halves:>10.2f}")
+    kept = full
+    for settle in sorted(short, reverse=True):
+        if worst[settle] > match or split[settle] > halves_limit:
+            break
+        kept = settle
+    for settle in short:
+        lines.append(f"settle {settle:g} ns: largest difference {worst[settle]:.2f} dB, "
+                     f"halves apart by up to {split[settle]:.2f} dB")
+    lines.append(f"shortest settling kept: {kept:g} ns")
+    return lines, kept
 
 
 def command(run, jobs, out):
@@ -117,6 +174,13 @@ def main():
         lines += text.splitlines()
     for _line, _text, out in printed:
         lines += netlists(out)
+    if options.record == "sfdr_settling":
+        try:
+            table, _kept = settling_table(settling_runs(printed[0][2]))
+        except measure.MeasureError as error:
+            print(f"record_runs: {error}", file=sys.stderr)
+            return 1
+        lines += table
     if options.record not in TABLES:
         print("\n".join(lines))
         return 0

@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import ed_zero  # noqa: E402
 import ed_zero_post  # noqa: E402
 import noise_post  # noqa: E402
+import record_runs  # noqa: E402
 import sitar_measure as measure  # noqa: E402
 
 CORE = """\
@@ -154,3 +155,65 @@ def test_rppd_check_against_4ktr(tmp_path, monkeypatch, scale, passes):
     else:
         with pytest.raises(measure.MeasureError):
             noise_post.rppd_figures(str(tmp_path))
+
+
+# sfdr settling record
+
+SETTLED = {"tt": 65.79, "ss_cold": 71.33, "ss_hot": 71.90, "ff_hot": 62.12}
+
+
+def settling(offsets, halves=0.1):
+    """Runs at every locked corner, the short ones read `offsets` (settle_ns -> dB) off the full."""
+    return {corner: {25: (sfdr, halves), **{settle: (sfdr + offset, halves)
+                                            for settle, offset in offsets.items()}}
+            for corner, sfdr in SETTLED.items()}
+
+
+def test_settling_keeps_the_shortest_that_every_later_one_allows():
+    lines, kept = record_runs.settling_table(settling({22: -0.3, 19: 0.45}))
+    assert kept == 19
+    assert "ss_hot           19    72.35          +0.45       0.10" in lines
+
+
+@pytest.mark.parametrize("offsets", [{22: -0.6, 19: 0.1}, {22: 0.1, 19: -0.6}])
+def test_settling_stops_at_the_first_miss_from_the_full_run_down(offsets):
+    _lines, kept = record_runs.settling_table(settling(offsets))
+    assert kept == (25 if offsets[22] < -0.5 else 22)
+
+
+def test_settling_miss_at_one_corner_is_enough():
+    found = settling({22: 0.2, 19: 0.2})
+    found["ff_hot"][22] = (SETTLED["ff_hot"] + 0.7, 0.1)
+    lines, kept = record_runs.settling_table(found)
+    assert kept == 25
+    assert "settle 22 ns: largest difference 0.70 dB, halves apart by up to 0.10 dB" in lines
+
+
+def test_settling_needs_the_halves_to_agree():
+    assert record_runs.settling_table(settling({22: 0.1, 19: 0.1}, halves=1.2))[1] == 25
+
+
+def test_settling_without_a_run_fails():
+    found = settling({22: 0.1, 19: 0.1})
+    del found["ss_cold"][19]
+    with pytest.raises(measure.MeasureError):
+        record_runs.settling_table(found)
+
+
+def test_settling_runs_read_each_folder(tmp_path):
+    for corner, settle, sfdr in (("tt", "25n", 65.8), ("tt", "19n", 65.3), ("ss_hot", "25n", 71.9)):
+        folder = tmp_path / "spec" / "sfdr" / f"{corner}_settle_{settle}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"settle_s = {float(settle[:-1]) * 1e-9:.4E}\n")
+        (folder / "post.log").write_text(f"sfdr_db = {sfdr}\nsfdr_halves_db = 0.2\n")
+    assert record_runs.settling_runs(str(tmp_path)) == {"tt": {25: (65.8, 0.2), 19: (65.3, 0.2)},
+                                                        "ss_hot": {25: (71.9, 0.2)}}
+
+
+def test_settling_runs_without_the_figures_fail(tmp_path):
+    folder = tmp_path / "spec" / "sfdr" / "tt_settle_25n"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("settle_s = 2.5E-08\n")
+    (folder / "post.log").write_text("sfdr_db = 65.8\n")
+    with pytest.raises(measure.MeasureError):
+        record_runs.settling_runs(str(tmp_path))
