@@ -27,16 +27,16 @@ VINN inn_s 0 dc {{vcm-0.075}}
 RINP inp_s inp 50
 RINN inn_s inn 50
 
-* 10 GHz clock, running throughout; it starts in track, so the pins enter
-* hold 10 ps into each period
-VCKP ckp_s 0 pulse({{vcm+0.15}} {{vcm-0.15}} 0 20p 20p 30p 100p)
-VCKN ckn_s 0 pulse({{vcm-0.15}} {{vcm+0.15}} 0 20p 20p 30p 100p)
+* 10 GHz clock, resting in track until it starts after a whole number of
+* periods; it starts in track, so the pins enter hold 10 ps into each period
+VCKP ckp_s 0 pulse({{vcm+0.15}} {{vcm-0.15}} {clock_start} 20p 20p 30p 100p)
+VCKN ckn_s 0 pulse({{vcm-0.15}} {{vcm+0.15}} {clock_start} 20p 20p 30p 100p)
 RCKP ckp_s ckp 50
 RCKN ckn_s ckn 50
 
 XDUT inp inn ckp ckn outp outn iref en_bias en_clk vcc vddl 0 sitar
 XIREF iref vccb 0 bench_iref
-XSTB stp stn vccb sitar_strobe decide=60p
+XSTB stp stn vccb sitar_strobe decide={{{clock_start}+60p}}
 XCMP outp outn stp stn vccb 0 sitar_comparator_pair
 
 {enables}

@@ -22,6 +22,12 @@ CONDUCTING = 10e-6
 REQ_FALL = 29e-9
 WAKE_STOP = 65e-9
 
+# The clock at the pins and the comparators' strobe start 2 ns before bias_en.
+# In power-down the clock buffer's tails are off, and a clock from time zero
+# only doubled the cost of the first 20 ns.
+CLOCK_START = 18.5e-9
+CLOCK_LEAD = 1e-9
+
 # The reference run clocks from the running operating point and reads its
 # settled output after 25 ns; both enables then fall together at 27 ns, as the
 # sequencer's asynchronous reset drops them, and Vce is judged from 26 ns.
@@ -199,7 +205,7 @@ def main():
         # sequencer, whose bridges stop the solver at time zero
         run_deck(folder, "power_down_op", template.format(
             title="power-down operating point", enables=POWER_DOWN + thermal_guess(hbts),
-            control=OPERATING_POINT, **common))
+            control=OPERATING_POINT, clock_start=0, **common))
         with open(os.path.join(folder, "power_down_ic.spice"), "w") as handle:
             handle.write(initial_conditions(os.path.join(folder, "power_down_op.txt"), parents,
                                             resistive))
@@ -209,16 +215,20 @@ def main():
         enables += ".include power_down_ic.spice\n"
         wake_deck = template.format(
             title="wake-up from power-down under the sequencer", enables=enables,
-            control=WAKE.format(saves=saves, writes=writes, stop=WAKE_STOP, half=half), **common)
+            control=WAKE.format(saves=saves, writes=writes, stop=WAKE_STOP, half=half),
+            clock_start=CLOCK_START, **common)
         saves, writes = hbt_records(devices, "reset")
         settled_deck = template.format(
             title="settled reference, then a reset from run",
             enables=RESET.format(reset=RESET_AT, reset_end=RESET_AT + 50e-12),
-            control=SETTLED.format(saves=saves, writes=writes, stop=RESET_STOP), **common)
+            control=SETTLED.format(saves=saves, writes=writes, stop=RESET_STOP), clock_start=0,
+            **common)
         log, _ = run_decks(folder, [("wake", wake_deck), ("settled", settled_deck)])
 
         times = measure.read_figures(log, ["t_bias_s", "t_clk_s", "t_ready_s", "t_clk_off_s",
                                            "t_bias_off_s"])
+        if times["t_bias_s"] < CLOCK_START + CLOCK_LEAD:
+            raise measure.MeasureError("bias_en rose before the clock had run for 1 ns")
         wake = measure.read_columns(os.path.join(folder, "wake_out.txt"), 2)
         settled = measure.read_columns(os.path.join(folder, "settled_out.txt"), 2)
 
