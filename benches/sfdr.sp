@@ -28,10 +28,18 @@ RINP inp_s inp 50
 RINN inn_s inn 50
 
 * 10 GHz clock from 50 ohm, 20 ps edges, tracking while CKP is high
-VCKP ckp_s 0 pulse({vcm-0.15} {vcm+0.15} 0 20p 20p 30p 100p)
-VCKN ckn_s 0 pulse({vcm+0.15} {vcm-0.15} 0 20p 20p 30p 100p)
+VCKP ckp_a 0 pulse({vcm-0.15} {vcm+0.15} 0 20p 20p 30p 100p)
+VCKN ckn_a 0 pulse({vcm+0.15} {vcm-0.15} 0 20p 20p 30p 100p)
 RCKP ckp_s ckp 50
 RCKN ckn_s ckn 50
+
+* Both pins start at vcm and reach the clock over its first edge. The
+* operating point then splits every clock-driven pair's current as the clock
+* does on average, so the run starts near its clocked dissipation; a start in
+* hold (balanced=0) drifted for over 20 ns.
+.param balanced=1
+VCKPS ckp_s ckp_a pwl(0 {0.15*balanced} 20p 0)
+VCKNS ckn_s ckn_a pwl(0 {-0.15*balanced} 20p 0)
 
 XDUT inp inn ckp ckn outp outn iref en_bias en_clk vcc vddl 0 sitar
 
@@ -39,10 +47,10 @@ XDUT inp inn ckp ckn outp outn iref en_bias en_clk vcc vddl 0 sitar
 XSTB stp stn vccb sitar_strobe decide=110p
 XCMP outp outn stp stn vccb 0 sitar_comparator_pair
 
-* The run starts from the static operating point and every HBT then heats to
-* its clocked dissipation with about 5 ns. The record starts at `settle`, a
-* whole number of clock periods, which make sfdr-settling moves with --at.
-.param settle=25n
+* The record starts at `settle`, a whole number of clock periods, after the
+* HBTs' heating (about 5 ns) has settled. make sfdr-settling compares it with
+* a start in hold and a record from 25 ns.
+.param settle=12n
 .csparam settle={settle}
 .control
 save v(outp) v(outn) v(inp) v(inn) v(vcc) v(vddl) v(iref) i(VCC) i(VDDL) i(VIREF)

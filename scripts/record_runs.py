@@ -18,12 +18,11 @@ CROSSED = ["ss_cold_3v6", "ff_hot_3v0", "ff_cold_3v6", "rc_fast_hbt_slow", "rc_s
            "sf_cold", "fs_hot"]
 
 
-# The sfdr bench's own settling time and the shorter ones that make
-# sfdr-settling sets beside it. A shorter one is kept only where it, and every
-# later one listed, reads within 0.5 dB of the bench's own SFDR at every corner
-# with the record's halves within 1 dB.
-SETTLE_FULL_NS = 25
-SETTLE_SHORT_NS = (22, 19)
+# make sfdr-settling runs the sfdr bench as it stands and again from the
+# start in hold with the record from 25 ns. Its settling is kept only where
+# its SFDR reads within 0.5 dB of that run's at every corner, with the
+# record's halves within 1 dB.
+SETTLE_REFERENCE = ["--at", "settle=25n", "--at", "balanced=0"]
 SETTLE_MATCH_DB = 0.5
 HALVES_DB = 1.0
 
@@ -51,16 +50,16 @@ RECORDS = {
                   Run(SIGNOFF, ["pd"], LOCKED, ["--schematic", "--samples", "0"], "pd", cores=2)],
     "noise": [Run(CONFIG, ["rppd_noise", "noise"], ["tt"])],
     "sfdr_frequency": [Run(CONFIG, ["sfdr_frequency"], ["tt"])],
-    "sfdr_settling": [Run(CONFIG, ["sfdr"], LOCKED, ["--at", "settle=" + ",".join(
-        f"{value}n" for value in (SETTLE_FULL_NS, *SETTLE_SHORT_NS))])],
+    "sfdr_settling": [Run(CONFIG, ["sfdr"], LOCKED, SETTLE_REFERENCE, "reference"),
+                      Run(CONFIG, ["sfdr"], LOCKED, [], "bench")],
 }
 # records whose run leaves a table; the rest of the record is then kept as comments
 TABLES = {"sfdr_frequency": "sfdr_frequency.txt"}
 
 NOTES = {
     "sfdr_frequency": ["Extracted core at tt beside the model with this run's own fitted parameters."],
-    "sfdr_settling": ["Extracted core. The sfdr bench's record starts after each settling time from the",
-                      "static operating point; the difference is from the record after the bench's own."],
+    "sfdr_settling": ["Extracted core. The sfdr bench as it stands, and its reference: the run started in",
+                      "hold with the record from 25 ns. The difference is the bench's SFDR less the reference's."],
     "figures": ["Extracted core. scripts/plot_datasheet.py draws doc/figures/ from these runs."],
     "schematic": ["Core as schematic (--schematic), the datasheet's schematic column."],
     "noise": ["An estimate from .noise with the clock held in track, extracted core: ngspice's devices",
@@ -90,44 +89,39 @@ def netlists(out, label=""):
     return lines
 
 
-def settling_runs(out):
-    """{corner: {settle_ns: (sfdr_db, halves_db)}} from the sfdr runs under out/spec/sfdr."""
+def settling_runs(out, corners=LOCKED):
+    """{corner: (settle_ns, sfdr_db, halves_db)} from the sfdr runs under out/spec/sfdr."""
     found = {}
     for log in sorted(glob.glob(os.path.join(out, "spec", "sfdr", "*", "run.log"))):
         folder = os.path.dirname(log)
-        corner = os.path.basename(folder).partition("_settle_")[0]
+        name = os.path.basename(folder)
+        corner = max((corner for corner in corners if name == corner or name.startswith(corner + "_")),
+                     key=len, default=None)
+        if corner is None:
+            raise measure.MeasureError(f"{folder}: not a run at {', '.join(corners)}")
         settle = measure.read_figures(log, ["settle_s"])["settle_s"]
         post = measure.read_figures(os.path.join(folder, "post.log"), ["sfdr_db", "sfdr_halves_db"])
-        found.setdefault(corner, {})[round(settle * 1e9, 3)] = (post["sfdr_db"], post["sfdr_halves_db"])
+        found[corner] = (settle * 1e9, post["sfdr_db"], post["sfdr_halves_db"])
     return found
 
 
-def settling_table(found, corners=LOCKED, full=SETTLE_FULL_NS, short=SETTLE_SHORT_NS,
-                   match=SETTLE_MATCH_DB, halves_limit=HALVES_DB):
-    """Lines of the settling record, and the shortest settling kept by the rule above."""
-    missing = [f"{corner} at {settle} ns" for corner in corners for settle in (full, *short)
-               if settle not in found.get(corner, {})]
+def settling_table(reference, bench, corners=LOCKED, match=SETTLE_MATCH_DB, halves_limit=HALVES_DB):
+    """Lines of the settling record, and whether the bench's settling is kept."""
+    missing = [f"{corner} ({label})" for label, runs in (("reference", reference), ("bench", bench))
+               for corner in corners if corner not in runs]
     if missing:
-        raise measure.MeasureError(f"no sfdr run for {', '.join(missing)}")
-    lines = ["corner    settle_ns  sfdr_db  difference_db  halves_db"]
-    worst, split = {}, {}
+        raise measure.MeasureError(f"no sfdr run at {', '.join(missing)}")
+    lines = ["corner    reference_db  settle_ns  bench_db  difference_db  bench_halves_db"]
+    kept = True
     for corner in corners:
-        reference = found[corner][full][0]
-        for settle in (full, *short):
-            sfdr, halves = found[corner][settle]
-            difference = sfdr - reference
-            worst[settle] = max(worst.get(settle, 0.0), abs(difference))
-            split[settle] = max(split.get(settle, 0.0), halves)
-            lines.append(f"{corner:<9} {settle:>9g} {sfdr:>8.2f} {difference:>+14.2f} {halves:>10.2f}")
-    kept = full
-    for settle in sorted(short, reverse=True):
-        if worst[settle] > match or split[settle] > halves_limit:
-            break
-        kept = settle
-    for settle in short:
-        lines.append(f"settle {settle:g} ns: largest difference {worst[settle]:.2f} dB, "
-                     f"halves apart by up to {split[settle]:.2f} dB")
-    lines.append(f"shortest settling kept: {kept:g} ns")
+        _settle, full, _halves = reference[corner]
+        settle, short, halves = bench[corner]
+        difference = short - full
+        kept = kept and abs(difference) <= match and halves <= halves_limit
+        lines.append(f"{corner:<9} {full:>12.2f} {settle:>10.4g} {short:>9.2f} {difference:>+14.2f} "
+                     f"{halves:>16.2f}")
+    lines.append(f"bench's settling {'kept' if kept else 'not kept'}: within {match:g} dB of the reference "
+                 f"and halves within {halves_limit:g} dB at every corner")
     return lines, kept
 
 
@@ -176,7 +170,7 @@ def main():
         lines += netlists(out)
     if options.record == "sfdr_settling":
         try:
-            table, _kept = settling_table(settling_runs(printed[0][2]))
+            table, _kept = settling_table(settling_runs(printed[0][2]), settling_runs(printed[1][2]))
         except measure.MeasureError as error:
             print(f"record_runs: {error}", file=sys.stderr)
             return 1

@@ -159,61 +159,60 @@ def test_rppd_check_against_4ktr(tmp_path, monkeypatch, scale, passes):
 
 # sfdr settling record
 
-SETTLED = {"tt": 65.79, "ss_cold": 71.33, "ss_hot": 71.90, "ff_hot": 62.12}
+REFERENCE = {"tt": 65.79, "ss_cold": 71.33, "ss_hot": 71.90, "ff_hot": 62.12}
 
 
-def settling(offsets, halves=0.1):
-    """Runs at every locked corner, the short ones read `offsets` (settle_ns -> dB) off the full."""
-    return {corner: {25: (sfdr, halves), **{settle: (sfdr + offset, halves)
-                                            for settle, offset in offsets.items()}}
-            for corner, sfdr in SETTLED.items()}
+def runs(offsets=None, halves=0.05, settle=25.0):
+    """(settle_ns, sfdr_db, halves_db) at every locked corner, each SFDR off the reference by its offset."""
+    offsets = offsets or {}
+    return {corner: (settle, sfdr + offsets.get(corner, 0.0), halves) for corner, sfdr in REFERENCE.items()}
 
 
-def test_settling_keeps_the_shortest_that_every_later_one_allows():
-    lines, kept = record_runs.settling_table(settling({22: -0.3, 19: 0.45}))
-    assert kept == 19
-    assert "ss_hot           19    72.35          +0.45       0.10" in lines
+def test_settling_kept_within_half_a_db_at_every_corner():
+    lines, kept = record_runs.settling_table(runs(), runs({"tt": -0.45, "ss_hot": 0.3}, settle=12.0))
+    assert kept
+    assert "tt               65.79         12     65.34          -0.45             0.05" in lines
 
 
-@pytest.mark.parametrize("offsets", [{22: -0.6, 19: 0.1}, {22: 0.1, 19: -0.6}])
-def test_settling_stops_at_the_first_miss_from_the_full_run_down(offsets):
-    _lines, kept = record_runs.settling_table(settling(offsets))
-    assert kept == (25 if offsets[22] < -0.5 else 22)
-
-
-def test_settling_miss_at_one_corner_is_enough():
-    found = settling({22: 0.2, 19: 0.2})
-    found["ff_hot"][22] = (SETTLED["ff_hot"] + 0.7, 0.1)
-    lines, kept = record_runs.settling_table(found)
-    assert kept == 25
-    assert "settle 22 ns: largest difference 0.70 dB, halves apart by up to 0.10 dB" in lines
+@pytest.mark.parametrize("offsets", [{"tt": -0.6, "ff_hot": 0.1}, {"tt": 0.1, "ff_hot": 0.6}])
+def test_settling_not_kept_when_any_corner_misses_either_way(offsets):
+    lines, kept = record_runs.settling_table(runs(), runs(offsets, settle=12.0))
+    assert not kept
+    assert lines[-1].startswith("bench's settling not kept")
 
 
 def test_settling_needs_the_halves_to_agree():
-    assert record_runs.settling_table(settling({22: 0.1, 19: 0.1}, halves=1.2))[1] == 25
+    assert not record_runs.settling_table(runs(), runs(halves=1.2, settle=12.0))[1]
+
+
+def test_settling_compares_the_bench_with_the_reference_not_the_reverse():
+    lines, _kept = record_runs.settling_table(runs(), runs({"ss_cold": 0.2}, settle=12.0))
+    assert "ss_cold          71.33         12     71.53          +0.20             0.05" in lines
 
 
 def test_settling_without_a_run_fails():
-    found = settling({22: 0.1, 19: 0.1})
-    del found["ss_cold"][19]
+    bench = runs(settle=12.0)
+    del bench["ss_cold"]
     with pytest.raises(measure.MeasureError):
-        record_runs.settling_table(found)
+        record_runs.settling_table(runs(), bench)
 
 
-def test_settling_runs_read_each_folder(tmp_path):
-    for corner, settle, sfdr in (("tt", "25n", 65.8), ("tt", "19n", 65.3), ("ss_hot", "25n", 71.9)):
-        folder = tmp_path / "spec" / "sfdr" / f"{corner}_settle_{settle}"
-        folder.mkdir(parents=True)
-        (folder / "run.log").write_text(f"settle_s = {float(settle[:-1]) * 1e-9:.4E}\n")
-        (folder / "post.log").write_text(f"sfdr_db = {sfdr}\nsfdr_halves_db = 0.2\n")
-    assert record_runs.settling_runs(str(tmp_path)) == {"tt": {25: (65.8, 0.2), 19: (65.3, 0.2)},
-                                                        "ss_hot": {25: (71.9, 0.2)}}
-
-
-def test_settling_runs_without_the_figures_fail(tmp_path):
-    folder = tmp_path / "spec" / "sfdr" / "tt_settle_25n"
+def write_run(root, name, settle_s, sfdr, halves="sfdr_halves_db = 0.2\n"):
+    folder = root / "spec" / "sfdr" / name
     folder.mkdir(parents=True)
-    (folder / "run.log").write_text("settle_s = 2.5E-08\n")
-    (folder / "post.log").write_text("sfdr_db = 65.8\n")
+    (folder / "run.log").write_text(f"settle_s = {settle_s:.4E}\n")
+    (folder / "post.log").write_text(f"sfdr_db = {sfdr}\n{halves}")
+
+
+def test_settling_runs_read_each_corner(tmp_path):
+    write_run(tmp_path, "ss_hot_settle_25n_balanced_0", 25e-9, 71.9)
+    write_run(tmp_path, "ss_cold", 12e-9, 71.3)
+    found = record_runs.settling_runs(str(tmp_path))
+    assert found == {"ss_hot": (pytest.approx(25.0), 71.9, 0.2), "ss_cold": (pytest.approx(12.0), 71.3, 0.2)}
+
+
+@pytest.mark.parametrize("name, halves", [("tt", ""), ("typical", "sfdr_halves_db = 0.2\n")])
+def test_settling_runs_missing_figures_or_unknown_corner_fail(tmp_path, name, halves):
+    write_run(tmp_path, name, 25e-9, 65.8, halves)
     with pytest.raises(measure.MeasureError):
         record_runs.settling_runs(str(tmp_path))
