@@ -66,8 +66,8 @@ check: all test
 	  tail -n 1 $(BUILD)/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || exit 1; \
 	done
 
-# recorded runs outside the locked corners, and the sfdr bench's settling time
-# against shorter ones, with the extracted core
+# recorded runs outside the locked corners, and the sfdr bench's settling
+# against a start in hold, with the extracted core
 level-shift overrange crossed sfdr-frequency sfdr-settling: layout
 	$(PYTHON) scripts/record_runs.py $(subst -,_,$@) > $(BUILD)/$@.txt
 	mv $(BUILD)/$@.txt doc/runs/$(subst -,_,$@).txt
