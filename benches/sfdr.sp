@@ -50,7 +50,7 @@ XCMP outp outn stp stn vccb 0 sitar_comparator_pair
 * The record starts at `settle`, a whole number of clock periods, after the
 * HBTs' heating (about 5 ns) has settled. make sfdr-settling compares it with
 * a start in hold and a record from 25 ns.
-.param settle=12n
+.param settle=10n
 .csparam settle={settle}
 .control
 save v(outp) v(outn) v(inp) v(inn) v(vcc) v(vddl) v(iref) i(VCC) i(VDDL) i(VIREF)
