@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 
+import sfdr_post  # noqa: E402
 import sitar_measure as measure  # noqa: E402
 import sitar_netlist as netlist  # noqa: E402
 
@@ -120,6 +121,19 @@ def test_half_sfdrs_of_a_coherent_record_agree_with_its_spectrum():
 def test_half_sfdrs_reject_an_odd_record():
     with pytest.raises(measure.MeasureError):
         measure.half_sfdrs(coherent({29: 1.0}, 63), 29)
+
+
+@pytest.mark.parametrize("settle, hold", [("1E-08", 10.06e-9), ("2.5E-08", 25.06e-9)])
+def test_sfdr_record_opens_on_the_first_hold_edge_after_the_settling(tmp_path, settle, hold):
+    (tmp_path / "run.log").write_text(f"supply_vcc_w = 0.136\nsettle_s = {settle}\n")
+    assert sfdr_post.first_hold(str(tmp_path / "run.log")) == pytest.approx(hold, abs=1e-15)
+
+
+@pytest.mark.parametrize("text", ["settle_s = 1.005E-08\n", "settle_s = 0\n", "supply_vcc_w = 0.136\n"])
+def test_sfdr_record_without_a_whole_settling_fails(tmp_path, text):
+    (tmp_path / "run.log").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        sfdr_post.first_hold(str(tmp_path / "run.log"))
 
 
 # SINAD of held reads
