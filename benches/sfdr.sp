@@ -28,10 +28,18 @@ RINP inp_s inp 50
 RINN inn_s inn 50
 
 * 10 GHz clock from 50 ohm, 20 ps edges, tracking while CKP is high
-VCKP ckp_s 0 pulse({vcm-0.15} {vcm+0.15} 0 20p 20p 30p 100p)
-VCKN ckn_s 0 pulse({vcm+0.15} {vcm-0.15} 0 20p 20p 30p 100p)
+VCKP ckp_a 0 pulse({vcm-0.15} {vcm+0.15} 0 20p 20p 30p 100p)
+VCKN ckn_a 0 pulse({vcm+0.15} {vcm-0.15} 0 20p 20p 30p 100p)
 RCKP ckp_s ckp 50
 RCKN ckn_s ckn 50
+
+* Both pins start at vcm and reach the clock over its first edge. The
+* operating point then splits every clock-driven pair's current as the clock
+* does on average, so the run starts near its clocked dissipation; a start in
+* hold (balanced=0) drifted for over 20 ns.
+.param balanced=1
+VCKPS ckp_s ckp_a pwl(0 {0.15*balanced} 20p 0)
+VCKNS ckn_s ckn_a pwl(0 {-0.15*balanced} 20p 0)
 
 XDUT inp inn ckp ckn outp outn iref en_bias en_clk vcc vddl 0 sitar
 
@@ -39,22 +47,28 @@ XDUT inp inn ckp ckn outp outn iref en_bias en_clk vcc vddl 0 sitar
 XSTB stp stn vccb sitar_strobe decide=110p
 XCMP outp outn stp stn vccb 0 sitar_comparator_pair
 
-* The run starts from the static operating point and every HBT then heats to
-* its clocked dissipation with about 5 ns, so the record starts at 25 ns.
+* The record starts at `settle`, a whole number of clock periods, after the
+* HBTs' heating (about 5 ns) has settled. make sfdr-settling compares it with
+* a start in hold and a record from 25 ns.
+.param settle=10n
+.csparam settle={settle}
 .control
 save v(outp) v(outn) v(inp) v(inn) v(vcc) v(vddl) v(iref) i(VCC) i(VDDL) i(VIREF)
-tran 0.5p 31.5n 24n 2p
+let begin = settle - 1n
+let finish = settle + 6.5n
+tran 0.5p $&finish $&begin 2p
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 let pvcc = -v(vcc)*i(VCC)
 let pvddl = -v(vddl)*i(VDDL)
 let piref = v(iref)*i(VIREF)
-meas tran p_vcc avg pvcc from=25n to=31.5n
-meas tran p_vddl avg pvddl from=25n to=31.5n
-meas tran p_iref avg piref from=25n to=31.5n
+meas tran p_vcc avg pvcc from=$&settle to=$&finish
+meas tran p_vddl avg pvddl from=$&settle to=$&finish
+meas tran p_iref avg piref from=$&settle to=$&finish
 echo "supply_vcc_w = $&p_vcc"
 echo "supply_vddl_w = $&p_vddl"
 echo "supply_iref_w = $&p_iref"
+echo "settle_s = $&settle"
 linearize vout vin
 wrdata sfdr_out.txt vout vin
 .endc

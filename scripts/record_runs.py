@@ -8,12 +8,23 @@ import subprocess
 import sys
 from dataclasses import dataclass, field
 
+import sitar_measure as measure
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "benches/records/records.toml"
 SIGNOFF = "signoff/sitar.toml"
 LOCKED = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 CROSSED = ["ss_cold_3v6", "ff_hot_3v0", "ff_cold_3v6", "rc_fast_hbt_slow", "rc_slow_hbt_fast",
            "sf_cold", "fs_hot"]
+
+
+# make sfdr-settling runs the sfdr bench as it stands and again from the
+# start in hold with the record from 25 ns. Its settling is kept only where
+# its SFDR reads within 0.5 dB of that run's at every corner, with the
+# record's halves within 1 dB.
+SETTLE_REFERENCE = ["--at", "settle=25n", "--at", "balanced=0"]
+SETTLE_MATCH_DB = 0.5
+HALVES_DB = 1.0
 
 
 @dataclass
@@ -39,12 +50,16 @@ RECORDS = {
                   Run(SIGNOFF, ["pd"], LOCKED, ["--schematic", "--samples", "0"], "pd", cores=2)],
     "noise": [Run(CONFIG, ["rppd_noise", "noise"], ["tt"])],
     "sfdr_frequency": [Run(CONFIG, ["sfdr_frequency"], ["tt"])],
+    "sfdr_settling": [Run(CONFIG, ["sfdr"], LOCKED, SETTLE_REFERENCE, "reference"),
+                      Run(CONFIG, ["sfdr"], LOCKED, [], "bench")],
 }
 # records whose run leaves a table; the rest of the record is then kept as comments
 TABLES = {"sfdr_frequency": "sfdr_frequency.txt"}
 
 NOTES = {
     "sfdr_frequency": ["Extracted core at tt beside the model with this run's own fitted parameters."],
+    "sfdr_settling": ["Extracted core. The sfdr bench as it stands, and its reference: the run started in",
+                      "hold with the record from 25 ns. The difference is the bench's SFDR less the reference's."],
     "figures": ["Extracted core. scripts/plot_datasheet.py draws doc/figures/ from these runs."],
     "schematic": ["Core as schematic (--schematic), the datasheet's schematic column."],
     "noise": ["An estimate from .noise with the clock held in track, extracted core: ngspice's devices",
@@ -72,6 +87,42 @@ def netlists(out, label=""):
         extra = f", header {digest(header)}" if os.path.exists(header) else ""
         lines.append(f"netlist {prefix}{run}: cells {digest(cells)}{extra}")
     return lines
+
+
+def settling_runs(out, corners=LOCKED):
+    """{corner: (settle_ns, sfdr_db, halves_db)} from the sfdr runs under out/spec/sfdr."""
+    found = {}
+    for log in sorted(glob.glob(os.path.join(out, "spec", "sfdr", "*", "run.log"))):
+        folder = os.path.dirname(log)
+        name = os.path.basename(folder)
+        corner = max((corner for corner in corners if name == corner or name.startswith(corner + "_")),
+                     key=len, default=None)
+        if corner is None:
+            raise measure.MeasureError(f"{folder}: not a run at {', '.join(corners)}")
+        settle = measure.read_figures(log, ["settle_s"])["settle_s"]
+        post = measure.read_figures(os.path.join(folder, "post.log"), ["sfdr_db", "sfdr_halves_db"])
+        found[corner] = (settle * 1e9, post["sfdr_db"], post["sfdr_halves_db"])
+    return found
+
+
+def settling_table(reference, bench, corners=LOCKED, match=SETTLE_MATCH_DB, halves_limit=HALVES_DB):
+    """Lines of the settling record, and whether the bench's settling is kept."""
+    missing = [f"{corner} ({label})" for label, runs in (("reference", reference), ("bench", bench))
+               for corner in corners if corner not in runs]
+    if missing:
+        raise measure.MeasureError(f"no sfdr run at {', '.join(missing)}")
+    lines = ["corner    reference_db  settle_ns  bench_db  difference_db  bench_halves_db"]
+    kept = True
+    for corner in corners:
+        _settle, full, _halves = reference[corner]
+        settle, short, halves = bench[corner]
+        difference = short - full
+        kept = kept and abs(difference) <= match and halves <= halves_limit
+        lines.append(f"{corner:<9} {full:>12.2f} {settle:>10.4g} {short:>9.2f} {difference:>+14.2f} "
+                     f"{halves:>16.2f}")
+    lines.append(f"bench's settling {'kept' if kept else 'not kept'}: within {match:g} dB of the reference "
+                 f"and halves within {halves_limit:g} dB at every corner")
+    return lines, kept
 
 
 def command(run, jobs, out):
@@ -117,6 +168,13 @@ def main():
         lines += text.splitlines()
     for _line, _text, out in printed:
         lines += netlists(out)
+    if options.record == "sfdr_settling":
+        try:
+            table, _kept = settling_table(settling_runs(printed[0][2]), settling_runs(printed[1][2]))
+        except measure.MeasureError as error:
+            print(f"record_runs: {error}", file=sys.stderr)
+            return 1
+        lines += table
     if options.record not in TABLES:
         print("\n".join(lines))
         return 0

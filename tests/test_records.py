@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import ed_zero  # noqa: E402
 import ed_zero_post  # noqa: E402
 import noise_post  # noqa: E402
+import record_runs  # noqa: E402
 import sitar_measure as measure  # noqa: E402
 
 CORE = """\
@@ -154,3 +155,64 @@ def test_rppd_check_against_4ktr(tmp_path, monkeypatch, scale, passes):
     else:
         with pytest.raises(measure.MeasureError):
             noise_post.rppd_figures(str(tmp_path))
+
+
+# sfdr settling record
+
+REFERENCE = {"tt": 65.79, "ss_cold": 71.33, "ss_hot": 71.90, "ff_hot": 62.12}
+
+
+def runs(offsets=None, halves=0.05, settle=25.0):
+    """(settle_ns, sfdr_db, halves_db) at every locked corner, each SFDR off the reference by its offset."""
+    offsets = offsets or {}
+    return {corner: (settle, sfdr + offsets.get(corner, 0.0), halves) for corner, sfdr in REFERENCE.items()}
+
+
+def test_settling_kept_within_half_a_db_at_every_corner():
+    lines, kept = record_runs.settling_table(runs(), runs({"tt": -0.45, "ss_hot": 0.3}, settle=12.0))
+    assert kept
+    assert "tt               65.79         12     65.34          -0.45             0.05" in lines
+
+
+@pytest.mark.parametrize("offsets", [{"tt": -0.6, "ff_hot": 0.1}, {"tt": 0.1, "ff_hot": 0.6}])
+def test_settling_not_kept_when_any_corner_misses_either_way(offsets):
+    lines, kept = record_runs.settling_table(runs(), runs(offsets, settle=12.0))
+    assert not kept
+    assert lines[-1].startswith("bench's settling not kept")
+
+
+def test_settling_needs_the_halves_to_agree():
+    assert not record_runs.settling_table(runs(), runs(halves=1.2, settle=12.0))[1]
+
+
+def test_settling_compares_the_bench_with_the_reference_not_the_reverse():
+    lines, _kept = record_runs.settling_table(runs(), runs({"ss_cold": 0.2}, settle=12.0))
+    assert "ss_cold          71.33         12     71.53          +0.20             0.05" in lines
+
+
+def test_settling_without_a_run_fails():
+    bench = runs(settle=12.0)
+    del bench["ss_cold"]
+    with pytest.raises(measure.MeasureError):
+        record_runs.settling_table(runs(), bench)
+
+
+def write_run(root, name, settle_s, sfdr, halves="sfdr_halves_db = 0.2\n"):
+    folder = root / "spec" / "sfdr" / name
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(f"settle_s = {settle_s:.4E}\n")
+    (folder / "post.log").write_text(f"sfdr_db = {sfdr}\n{halves}")
+
+
+def test_settling_runs_read_each_corner(tmp_path):
+    write_run(tmp_path, "ss_hot_settle_25n_balanced_0", 25e-9, 71.9)
+    write_run(tmp_path, "ss_cold", 12e-9, 71.3)
+    found = record_runs.settling_runs(str(tmp_path))
+    assert found == {"ss_hot": (pytest.approx(25.0), 71.9, 0.2), "ss_cold": (pytest.approx(12.0), 71.3, 0.2)}
+
+
+@pytest.mark.parametrize("name, halves", [("tt", ""), ("typical", "sfdr_halves_db = 0.2\n")])
+def test_settling_runs_missing_figures_or_unknown_corner_fail(tmp_path, name, halves):
+    write_run(tmp_path, name, 25e-9, 65.8, halves)
+    with pytest.raises(measure.MeasureError):
+        record_runs.settling_runs(str(tmp_path))
