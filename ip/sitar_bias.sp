@@ -1,20 +1,45 @@
 * sitar_bias: bias reference, tail sinks, power-down and enable level shifters
-.subckt sitar_bias IREF EN_BIAS EN_CLK PUC_B HP HN CASB TPP TPN TSP TSN TOP TON TOR TC1 TC2 TET TEH VCC VDDL VEE
+.subckt sitar_bias IREF EN_BIAS EN_CLK PUC_B PARK HP HN CASB TPP TPN TSP TSN TOP TON TOR TC1 TC2 TET TEH VCC VDDL VEE
 
 * clock enable inverter
 XMckn_p ECKN EN_CLK VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic minimum
 XMckn_n ECKN EN_CLK VEE VEE sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic minimum
 
-* clock enable with its fall delayed
+* static-track delay
+* H needs about 2 ns from bias-on to come down from VCC, and the switch bases
+* stay at VCC until then. DELAY falls through the resistor and is reset at once
+* when EN_BIAS falls.
+XMsd_p DELAY EN_BIAS VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ fast reset
+XMsd_n DELAYR EN_BIAS VEE VEE sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small against the resistor
+XRsd DELAY DELAYR VEE rppd w=0.5u l=55u b=0 $ 28 kohm
+XCsd DELAY VEE cap_cmim w=8.2u l=8.2u $ 100 fF, about 2 ns to the gate threshold
+
+* clock follower enable, EN_CLK or the delayed bias enable
+XMfo_p1 FOLLOW ECKN VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic minimum
+XMfo_p2 FOLLOW DELAY VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic minimum
+XMfo_n1 FOLLOW ECKN FOMID VEE sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series pair, doubled
+XMfo_n2 FOMID DELAY VEE VEE sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series pair, doubled
+XMfn_p FOLLOWN FOLLOW VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic minimum
+XMfn_n FOLLOWN FOLLOW VEE VEE sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic minimum
+
+* stage 1 park, bias on and EN_CLK low
+XMpk_p1 PKMID BIASN VDDL VDDL sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair, doubled
+XMpk_p2 PARKL EN_CLK PKMID VDDL sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair, doubled
+XMpk_n1 PARKL BIASN VEE VEE sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic minimum
+XMpk_n2 PARKL EN_CLK VEE VEE sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic minimum
+XMpkn_p PARKLN PARKL VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic minimum
+XMpkn_n PARKLN PARKL VEE VEE sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic minimum
+
+* follower enable with its fall delayed
 * The weak pull-up charging CKSLOW sets the 2 ns between the clock followers
 * turning off and the tails turning off. The rising edge is not delayed.
-XMdly_p CKSLOW EN_CLK VDDL VDDL sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, sets the delay
-XMdly_n CKSLOW EN_CLK VEE VEE sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ strong, fast clock-on
+XMdly_p CKSLOW FOLLOW VDDL VDDL sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, sets the delay
+XMdly_n CKSLOW FOLLOW VEE VEE sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ strong, fast clock-on
 XCdly CKSLOW VEE cap_cmim w=5u l=5u $ 38 fF delay cap
 XMckd_p CLKLATE CKSLOW VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic minimum
 XMckd_n CLKLATE CKSLOW VEE VEE sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic minimum
 
-* internal bias enable, EN_BIAS or the late clock enable
+* internal bias enable, EN_BIAS or the late follower enable
 XMor_p1 ORMID EN_BIAS VDDL VDDL sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair, doubled
 XMor_p2 BIASN CLKLATE ORMID VDDL sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair, doubled
 XMor_n1 BIASN EN_BIAS VEE VEE sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic minimum
@@ -31,11 +56,17 @@ XMlsb_p1 LSBG LSBG VCC VCC sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.
 XMlsb_p2 LSB LSBG VCC VCC sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1:1 mirror output
 XMlsb_n2 LSB BIASN VEE VEE sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as n1, beats the decaying mirror
 
-* clock level shifter
-XMlsc_n1 LSCG EN_CLK VEE VEE sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as the bias shifter
+* follower level shifter
+XMlsc_n1 LSCG FOLLOW VEE VEE sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as the bias shifter
 XMlsc_p1 LSCG LSCG VCC VCC sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as the bias shifter
 XMlsc_p2 LSC LSCG VCC VCC sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as the bias shifter
-XMlsc_n2 LSC ECKN VEE VEE sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as the bias shifter
+XMlsc_n2 LSC FOLLOWN VEE VEE sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as the bias shifter
+
+* park level shifter, drawing current only while parked
+XMlsk_n1 LSKG PARKL VEE VEE sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as the bias shifter
+XMlsk_p1 LSKG LSKG VCC VCC sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as the bias shifter
+XMlsk_p2 LSK LSKG VCC VCC sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as the bias shifter
+XMlsk_n2 LSK PARKLN VEE VEE sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as the bias shifter
 
 * bias controls
 XMpdb_p PDB LSB VCC VCC sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ light load on the shifter
@@ -52,6 +83,18 @@ XMonc_p ONC PDC VCC VCC sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u
 XMonc_n ONC PDC VEE VEE sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the clock follower switch
 XMpuc_p PUC_B PDC VCC VCC sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ pull-up gates in the clock buffer
 XMpuc_n PUC_B PDC VEE VEE sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ pull-up gates in the clock buffer
+
+* park device base
+* At VCC while the followers are off or the stage is parked, tied to the
+* stage 1 tail in run. The gate order opens the pull-up before the tie closes.
+XMpg_p1 PGMID PDC VCC VCC sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ series pair, doubled
+XMpg_p2 PARKG LSK PGMID VCC sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ series pair, doubled
+XMpg_n1 PARKG PDC VEE VEE sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ light load on the shifter
+XMpg_n2 PARKG LSK VEE VEE sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ light load on the shifter
+XMps_p PARKS PARKG VCC VCC sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMps_n PARKS PARKG VEE VEE sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpku PARK PARKG VCC VCC sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ park device base current, 20 uA
+XMpkt PARK PARKS TC1 VCC sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ passes the tail level, source near 2 V
 
 * hold node parking, leakage only while bias is on
 XMUP HP PUH_B VCC VCC sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -87,11 +130,15 @@ XCn NREF VEE cap_cmim w=5u l=5u $ loop compensation with the MOS cap below
 * level, which sits within 30 mV of NREF, gives it one at no cost in current.
 XRnl NREF NK VEE rppd w=0.5u l=960u b=0 $ 500 kohm, under 0.1 uA in run
 * The helper channel charge returns to HG when the helper turns on. XMdh
-* takes a matching charge when PDB falls, so NREF does not jump at wake-up.
-XMdh PDB HG PDB VEE sg13_hv_nmos w=46u l=0.45u ng=4 as=12.19p ad=8.74p ps=71.12u pd=47.52u $ cancels the helper kick
+* takes a matching charge when DHK falls, so NREF does not jump at wake-up.
+* At power-down DHK rises slowly: driven at once, it pushed HG up by 0.26 V
+* while the helper still held BL, and the tails surged as they shut off.
+XMdh DHK HG DHK VEE sg13_hv_nmos w=46u l=0.45u ng=4 as=12.19p ad=8.74p ps=71.12u pd=47.52u $ cancels the helper kick
+XMdk_p DHK LSB VCC VCC sg13_hv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, gives the charge back after BL is down
+XMdk_n DHK LSB VEE VEE sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ falls with PDB at wake-up
 XMbpd BL PDB VEE VEE sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ base line to VEE in power-down
 
-* clock follower line
+* clock follower line, on with the follower enable
 * A one-fifth copy of the helper drives BLC. Its source switch keeps its drain
 * at VCC, so switching the clock line does not kick HG.
 XMhc VCC HG HCS VEE sg13_hv_nmos w=10.6u l=0.45u ng=1 as=3.604p ad=3.604p ps=21.88u pd=21.88u $ one helper finger, widened for the switch drop

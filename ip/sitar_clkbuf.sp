@@ -1,5 +1,5 @@
 * sitar_clkbuf: 10 GHz clock buffer to the sampler switches
-.subckt sitar_clkbuf CKP CKN CKT CKH PUC_B TC1 TC2 TET TEH VCC VEE
+.subckt sitar_clkbuf CKP CKN CKT CKH PUC_B PARK TC1 TC2 TET TEH VCC VEE
 
 * termination
 XRTP CKP CCT VEE rppd w=4u l=0.5u b=0           ; 50 ohm per side
@@ -13,6 +13,14 @@ XR1P VCC A1P VEE rppd w=4u l=0.75u b=0          ; 75 ohm, 0.3 V swing at 4 mA
 XR1N VCC A1N VEE rppd w=4u l=0.75u b=0
 XW1P A1P VEE cparasitic c=6f
 XW1N A1N VEE cparasitic c=6f
+
+* static-track park
+* With PARK at VCC the park device takes the whole stage 1 tail and holds A1N
+* one swing down, so the lines sit at their track levels whatever the pins do.
+* In run PARK is tied to TC1. The dummy, off in every state, gives A1P the
+* same collector load.
+XQPK A1N PARK TC1 VEE npn13G2 Nx=2              ; as Q1P, 0.15 V above the high pin
+XQPD A1P PARK VCC VEE npn13G2 Nx=2
 
 * stage 2
 * Driven straight from stage 1 without a level shift. The on device then sees
