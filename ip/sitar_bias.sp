@@ -135,7 +135,7 @@ XRnl NREF NK VEE rppd w=0.5u l=960u b=0 $ 500 kohm, under 0.1 uA in run
 * while the helper still held BL, and the tails surged as they shut off.
 XMdh DHK HG DHK VEE sg13_hv_nmos w=46u l=0.45u ng=4 as=12.19p ad=8.74p ps=71.12u pd=47.52u $ cancels the helper kick
 XMdk_p DHK LSB VCC VCC sg13_hv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, gives the charge back after BL is down
-XMdk_n DHK LSB VEE VEE sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ falls with PDB at wake-up
+XMdk_n DHK LSB VEE VEE sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XMpdb_n, whose resistance the helper loop counts on
 XMbpd BL PDB VEE VEE sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ base line to VEE in power-down
 
 * clock follower line, on with the follower enable
