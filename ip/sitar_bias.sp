@@ -12,7 +12,7 @@ XMckn_n ECKN EN_CLK VEE VEE sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p p
 XMsd_p DELAY EN_BIAS VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ fast reset
 XMsd_n DELAYR EN_BIAS VEE VEE sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small against the resistor
 XRsd DELAY DELAYR VEE rppd w=0.5u l=55u b=0 $ 28 kohm
-XCsd DELAY VEE cap_cmim w=8.2u l=8.2u $ 100 fF, about 2 ns to the gate threshold
+XCsd DELAY VEE cap_cmim w=8.2u l=8.2u $ 100 fF, 2.7 ns to the gate threshold at tt
 
 * clock follower enable, EN_CLK or the delayed bias enable
 XMfo_p1 FOLLOW ECKN VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic minimum
@@ -34,7 +34,7 @@ XMpkn_n PARKLN PARKL VEE VEE sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p 
 * The weak pull-up charging CKSLOW sets the 2 ns between the clock followers
 * turning off and the tails turning off. The rising edge is not delayed.
 XMdly_p CKSLOW FOLLOW VDDL VDDL sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, sets the delay
-XMdly_n CKSLOW FOLLOW VEE VEE sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ strong, fast clock-on
+XMdly_n CKSLOW FOLLOW VEE VEE sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ strong, fast follower-on
 XCdly CKSLOW VEE cap_cmim w=5u l=5u $ 38 fF delay cap
 XMckd_p CLKLATE CKSLOW VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic minimum
 XMckd_n CLKLATE CKSLOW VEE VEE sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic minimum

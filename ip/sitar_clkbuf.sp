@@ -40,13 +40,11 @@ XRSH TEH CKH VEE rppd w=4u l=0.2u b=0
 XWT CKT VEE cparasitic c=12f                     ; line to the sampler switches
 XWH CKH VEE cparasitic c=12f
 
-* parking pull-ups, on while the clock is disabled
+* parking pull-ups, on while the followers are off
 * With both lines parked at VCC the saturated switch pairs draw up to 4 mA of
 * base current from each line, so the pull-ups are sized for about 0.25 V drop.
 * The hold line is released at once and the track line over about 2 ns, so
-* the samplers track while the lines come down from VCC. Released together,
-* the lines start clocking while H is drained below its run level, and the
-* follower Q5 turns back on at more than 1.5 V Vce.
+* the samplers track while the lines come down from VCC.
 XRPG PUC_B PGT VEE rppd w=0.5u l=11u b=0         ; 6 kohm
 XCPG PGT VEE cap_cmim w=11.5u l=11.5u            ; 200 fF, with the gate about 1.7 ns
 XMPT CKT PGT VCC VCC sg13_hv_pmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.7u pd=43u
