@@ -93,7 +93,7 @@ XMpg_n1 PARKG PDC VEE VEE sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.
 XMpg_n2 PARKG LSK VEE VEE sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ light load on the shifter
 XMps_p PARKS PARKG VCC VCC sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMps_n PARKS PARKG VEE VEE sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMpku PARK PARKG VCC VCC sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ park device base current, 20 uA
+XMpku PARK PARKG VCC VCC sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ park device base current, 8 uA
 XMpkt PARK PARKS TC1 VCC sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ passes the tail level, source near 2 V
 
 * hold node parking, leakage only while bias is on
