@@ -44,9 +44,12 @@ XWH CKH VEE cparasitic c=12f
 * With both lines parked at VCC the saturated switch pairs draw up to 4 mA of
 * base current from each line, so the pull-ups are sized for about 0.25 V drop.
 * The hold line is released at once and the track line over about 2 ns, so
-* the samplers track while the lines come down from VCC.
+* the samplers track while the lines come down from VCC. At power-down both
+* pull-ups engage at once: with the track line late, the samplers held for
+* about 1 ns, H drooped, and Q5 came back on at 1.444 V at ss_cold.
 XRPG PUC_B PGT VEE rppd w=0.5u l=11u b=0         ; 6 kohm
 XCPG PGT VEE cap_cmim w=11.5u l=11.5u            ; 200 fF, with the gate about 1.7 ns
+XMDG PUC_B PUC_B PGT VCC sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; diode, bypasses the resistor on the falling edge
 XMPT CKT PGT VCC VCC sg13_hv_pmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.7u pd=43u
 XMPH CKH PUC_B VCC VCC sg13_hv_pmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.7u pd=43u
 .ends sitar_clkbuf
