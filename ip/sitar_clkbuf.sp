@@ -1,5 +1,5 @@
 * sitar_clkbuf: 10 GHz clock buffer to the sampler switches
-.subckt sitar_clkbuf CKP CKN CKT CKH PUC_B TC1 TC2 TET TEH VCC VEE
+.subckt sitar_clkbuf CKP CKN CKT CKH PUC_B PARK TC1 TC2 TET TEH VCC VEE
 
 * termination
 XRTP CKP CCT VEE rppd w=4u l=0.5u b=0           ; 50 ohm per side
@@ -13,6 +13,14 @@ XR1P VCC A1P VEE rppd w=4u l=0.75u b=0          ; 75 ohm, 0.3 V swing at 4 mA
 XR1N VCC A1N VEE rppd w=4u l=0.75u b=0
 XW1P A1P VEE cparasitic c=6f
 XW1N A1N VEE cparasitic c=6f
+
+* static-track park
+* With PARK at VCC the park device takes the whole stage 1 tail and holds A1N
+* one swing down, so the lines sit at their track levels whatever the pins do.
+* In run PARK is tied to TC1. The dummy, off in every state, gives A1P the
+* same collector load.
+XQPK A1N PARK TC1 VEE npn13G2 Nx=2              ; as Q1P, 0.15 V above the high pin
+XQPD A1P PARK VCC VEE npn13G2 Nx=2
 
 * stage 2
 * Driven straight from stage 1 without a level shift. The on device then sees
@@ -32,15 +40,16 @@ XRSH TEH CKH VEE rppd w=4u l=0.2u b=0
 XWT CKT VEE cparasitic c=12f                     ; line to the sampler switches
 XWH CKH VEE cparasitic c=12f
 
-* parking pull-ups, on while the clock is disabled
+* parking pull-ups, on while the followers are off
 * With both lines parked at VCC the saturated switch pairs draw up to 4 mA of
 * base current from each line, so the pull-ups are sized for about 0.25 V drop.
 * The hold line is released at once and the track line over about 2 ns, so
-* the samplers track while the lines come down from VCC. Released together,
-* the lines start clocking while H is drained below its run level, and the
-* follower Q5 turns back on at more than 1.5 V Vce.
+* the samplers track while the lines come down from VCC. At power-down both
+* pull-ups engage at once: with the track line late, the samplers held for
+* about 1 ns, H drooped, and Q5 came back on at 1.444 V at ss_cold.
 XRPG PUC_B PGT VEE rppd w=0.5u l=11u b=0         ; 6 kohm
 XCPG PGT VEE cap_cmim w=11.5u l=11.5u            ; 200 fF, with the gate about 1.7 ns
+XMDG PUC_B PUC_B PGT VCC sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; diode, bypasses the resistor on the falling edge
 XMPT CKT PGT VCC VCC sg13_hv_pmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.7u pd=43u
 XMPH CKH PUC_B VCC VCC sg13_hv_pmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.7u pd=43u
 .ends sitar_clkbuf
