@@ -24,7 +24,7 @@ Vteh teh 0 1.8
 Vhp hp 0 2.4
 Vhn hn 0 2.4
 
-Xbias iref vddl vddl puc hp hn casb tpp tpn tsp tsn top ton tor tc1 tc2 tet teh vcc vddl 0 sitar_bias
+Xbias iref vddl vddl puc park hp hn casb tpp tpn tsp tsn top ton tor tc1 tc2 tet teh vcc vddl 0 sitar_bias
 
 * loop break at the helper gate
 * The cell's gate resistor sits in parallel with Vinj. It only circulates
