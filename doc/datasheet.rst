@@ -142,11 +142,20 @@ Modes and sequencing
      - 0
      - IREF is open, every tail is off, and the hold nodes and clock followers
        are pulled to VCC. At most 11.1 uA at 85 C and 3.6 V.
-   * - bias on
+   * - bias on, first step
      - 1
      - 0
-     - Tails on, the clock buffer's followers parked high, so both samplers
-       follow the input. The signal path heats to its running dissipation.
+     - Tails on and the hold nodes released. The clock followers stay off and
+       their pull-ups hold both switch bases at VCC while H comes down, about
+       2 ns.
+   * - bias on, static track
+     - 1
+     - 0
+     - From 3.3 to 5.0 ns after EN_BIAS, timed inside the macro, until EN_CLK:
+       the clock followers run with the track line high and the hold line one
+       swing below it, whatever the clock pins do, so both samplers follow the
+       input and the signal path heats to its running dissipation. The same
+       state holds between EN_CLK and EN_BIAS at a power-down by req.
    * - run
      - 1
      - 1

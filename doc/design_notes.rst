@@ -139,7 +139,8 @@ ss_cold on Q5, 1.1 to 1.6 ns after clk_en. Slowing both pull-ups to about
 released at once and the track line's over about 2 ns, so the samplers track
 while the lines come down and H starts from its track level. In the last full
 run the wake bench reads 1.47 V at ss_cold and 1.33 V at ss_hot, and Q5 is no
-longer the highest device at any corner.
+longer the highest device at any corner. The same release now ends the first
+step of the static-track park (below), 3.3 to 5.0 ns after EN_BIAS.
 
 Power-down clamps on the mirrors
 --------------------------------
@@ -190,8 +191,9 @@ lowers the followers' current density and their Vbe step at shutdown. In the
 wake bench's reference run, which ends with both enables falling together,
 the highest Vce is now 1.476 V at tt, 1.463 V at ss_cold, 1.352 V at ss_hot
 and 1.454 V at ff_hot (extracted core, ``signoff sim signoff/sitar.toml
-wake``). The margin is small at tt and is the first thing to watch when the
-buffer or the shutdown order changes.
+wake``). The margin was small at tt. Most of it was the helper's kick device
+pushing the tails up as they shut off (Static-track park, below); with that
+mended the reset reads 1.358 V at tt and 1.435 V at ss_cold.
 
 Output buffer replica share
 ---------------------------
@@ -360,20 +362,89 @@ buffer's delay. On the extracted core it reads 17.7 ns at tt, 14.7 ns at
 ss_cold, 17.3 ns at ss_hot and 15.6 ns at ff_hot, inside the 20 ns limit
 but above the 14 ns aim except at ss_cold.
 
-The slow part is thermal. In scratch copies of the wake bench at tt with the
+The slow part was thermal. In scratch copies of the wake bench at tt with the
 schematic core, self-heating off (``selft=0``) on the followers Q5 alone gave
 17.7 ns against 17.6 ns with it on, and on Q8 alone 18.5 ns, while with it off
 on Q1, Q5, Q6 and Q8 together the wake fell to 11.8 ns. No single device
-sets it. In the bias-on state both switch bases are parked at VCC, which keeps
-the track switch from two Vbe while H comes down (review R4), and the
-saturated switches move every signal-path device to another dissipation than
+set it. In the old bias-on state both switch bases were parked at VCC, which
+kept the track switch from two Vbe while H came down (review R4), and the
+saturated switches moved every signal-path device to another dissipation than
 the clocked one, which a static operating point read puts at +0.3 mW in each
 Q1 and -0.3 mW in each Q6 at tt, among others. A weaker pull-up and a 300 ohm
 resistor in series with it were tried on the parking and left the wake at
-18.6 and 19.1 ns (tt, schematic core), so neither was kept. Parking the
-switch bases at a balanced level once H is down, which would give the signal
-path its clocked dissipation, needs a second release step in the bias block
-and a new check of R4, and is left open.
+18.6 and 19.1 ns (tt, schematic core), so neither was kept. The static-track
+park below replaced that state.
+
+Static-track park
+-----------------
+
+Once H is down, the macro now parks in static track until EN_CLK: the
+clock followers run, CKT sits at its track level and CKH one CML swing below
+it, so both samplers track and the signal path dissipates near its clocked
+average with the input present. The park acts in the clock buffer's first
+stage. A third npn, XQPK, shares stage 1's tail and pulls A1N. With its base
+at VCC it is 0.15 V above the highest level the clock pins reach, takes the
+whole tail, and holds the stage in the state that CKP high gives, whatever the
+pins do. In run its base is tied to its emitter through an hv PMOS, so it
+carries nothing and never sees a reverse Vbe. A dummy on A1P, off in every
+state, gives both stage-1 collectors the same load. The clock buffer draws
+16.03 mA parked and 16.06 mA clocked at tt.
+
+The bias block times the release with an RC delay (28 kohm rppd into a
+100 fF cap_cmim): the followers and the pull-ups follow EN_CLK or the delayed
+EN_BIAS, and the delay resets at once when EN_BIAS falls. In the bias block
+alone the switch bases are released 3.5 ns after EN_BIAS at tt, 3.3 ns at
+ff_hot and 4.9 to 5.0 ns at the slow corners, while H is down after about
+2.1 ns at tt. The 2 ns fall delay that keeps the tails on after the switch
+bases are at VCC now follows the follower enable, so it covers the power-down
+by req, where the park holds for the 10 ns between EN_CLK and EN_BIAS, as well
+as the reset from run. A third ratio-free level shifter carries the park
+signal and draws current only while parked. At VDDL 1.08 V with VCC 3.6 V, sf
+and -40 C all three shifters flip within 1.2 ns and the release comes 3.6 ns
+after EN_BIAS (``make level-shift``, doc/runs/level_shift.txt).
+
+With the park the wake bench reads 4.35 ns at tt, 10.75 ns at ss_cold,
+5.85 ns at ss_hot and 3.95 ns at ff_hot (``signoff sim signoff/sitar.toml wake``,
+extracted core, before the output buffer change below; the README gives the
+last full run). At tt the held output enters 1% at 4.35 ns and stays there; in
+static track it reads 0.17 to 0.42% below the settled value. The ss_cold
+figure is set by a single window at the clock start (1.6% low, the output is
+within 1% from 5.9 ns otherwise): EN_CLK is not synchronous to the pins'
+clock, so the park can end part-way through a hold phase at the pins and
+that first hold is cut short.
+
+A diagnostic run outside CI (a scratch copy of the wake bench at tt, never
+shipped) turned self-heating off in the signal path. With it off on every HBT
+of the core and the output buffer, the old design woke in 11.45 ns and the
+park in 4.35 ns, the same as with it on, so what is left of the wake is the
+bias turning on, the RC delay and the first step, not heat. Self-heating off
+on only Q1, Q5, Q6 and Q8, the set used before, is no longer a fair test: it
+leaves the replica Q7 heating while Q6 and Q8 do not, which breaks their
+thermal tracking, and the output then drifts by 1% for 29 ns.
+
+Four things failed on the way:
+
+- The helper's kick-cancelling device XMdh on PDB pushed HG up by 0.26 V at
+  power-down while the helper still held BL, so the tails surged with both
+  switch bases at VCC, and Q5 reached 1.482 V (power-down by req) and 1.473 V
+  (reset) at tt. The old design's 1.476 V had the same cause. XMdh now hangs
+  on its own node, which falls at once at wake-up and rises slowly at
+  power-down, after BL is down.
+- That node driven from ONB rose late at wake-up, HG rose to 2.31 V and the
+  wake grew to 4.75 ns.
+- Its driver at 2 um cut the helper loop's phase margin to 72.2 degrees,
+  because the driver's resistance in series with XMdh had given phase lead. It
+  is 1 um, as the old PDB driver was.
+- Keeping the track line's slow pull-up at power-down left the samplers in
+  hold for about 1 ns at ss_cold, H drooped, and Q5 came back on at 1.444 V.
+  A diode-connected PMOS across the RC now engages both pull-ups together.
+
+The highest Vce through wake-up, run, the power-down by req and the reset is
+1.436 V (Q5N, ss_cold), against 1.476 V before. It is set by the first step:
+Q5 turns back on from H's first-step level when the switch bases are released.
+Only stronger pull-ups would lower it, and they would load CKT and CKH. The
+bias mirror Qtpp1 reads 1.426 V at ff_hot at bias-on (1.424 V before), where
+the cascode gate line is kicked while the mirror collectors sit near 1.2 V.
 
 Crossed corners
 ---------------
@@ -543,6 +614,52 @@ too small on the parked switch Q4 at 6.5 and 7.2 ns. Its 29/64 records read
 0.3 to 1.3 dB below the sfdr bench's, which integrates with gear from the
 running operating point. The staircase takes the run from 52.4 to 60.45 ns,
 and the model's replay and fit add about 30 s a corner.
+
+CI time
+-------
+
+The release's CI took 113 CPU-minutes on the host that landed it and
+240 on another, and a later machine may have two cores, so CPU time is a
+budget beside the wall time. Three changes give time back without dropping a
+corner, a sample or a record.
+
+The sfdr bench started in hold and read its record from 25 ns, because every
+HBT then heats towards its clocked dissipation for tens of ns. Shortening
+that start alone does not work. In scratch 40 ns runs (before the output
+buffer change) the SFDR of a record starting at 10, 15, 20 and 24 ns differed
+from the 25 ns record by -5.0, +0.5, -0.7 and -0.2 dB at tt, and by up to
+-9.4, -2.7, -0.8 and -0.3 dB at the other corners. A record from 19 ns met
+0.5 dB at every corner only because the curve crosses its final value there,
+so it was not used. The bench now starts with both clock pins at the common
+mode in the operating point and reaches the clock over its first edge, so
+every clock-driven pair starts at its clocked average current and the run
+starts near its clocked dissipation. From that start the SFDR stays within
+0.12 dB of its settled value from 8 ns on at every corner, and the record
+starts at 10 ns. ``make sfdr-settling`` runs the bench as it stands beside
+the old start in hold with the record from 25 ns, at the four locked corners,
+and doc/runs/sfdr_settling.txt keeps the last record. The bench also prints
+the SFDR of each 32-sample half of its record, each fitted at the tone's
+frequency with its aliased harmonics up to the fifth (a half of a 29/64 tone
+is not coherent), and the project rows sfdr_halves and sfdr_halves_mismatch
+hold the two within 1 dB. The halves agree within 0.43 dB even in a record
+that starts at 20 ns from hold, so they catch a gross drift only, and the
+settling record is what shows the short start is settled.
+
+The planted fault on R_ED ran the whole model bench again at every corner.
+The model_curve bench runs only the model bench's track-mode block run and
+prints the model's fitted static curve (g, c3 and the SFDR of the curve alone
+at 300 mVppd), and the fault is aimed at its row, model_curve_sfdr, at tt.
+With the fault the curve reads 30.6 dB against 63.8 dB (c3 of -4.80 against
+-0.115 per V^2), so the fault still moves a figure of the model.
+
+The wake bench's wake run spent its first 20 ns in power-down with the pins
+clocked at 10 GHz, while the sequencer came out of reset. The pins' clock now
+starts 2 ns before EN_BIAS rises, which halves the cost of that part; in
+power-down the clock buffer's tails are off, and the bench fails if EN_BIAS
+rises less than 1 ns after the clock starts. Starting the wake bench's settled
+reference run with the pins balanced, as the sfdr bench does, was tried and
+not kept: with the static 150 mV input its output started 0.21% high and was
+still 0.04% off at 25 ns.
 
 Stock flow checks
 -----------------
