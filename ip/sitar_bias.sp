@@ -214,29 +214,25 @@ XRtsn4 Etsn4 VEE VEE rppd w=2u l=9u b=0 m=12
 XMktsn VEE VK Ctsn Ctsn sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ clamp only, off in run
 
 * output buffer tails
-XMtop TOP VG Ctop VEE sg13_hv_nmos w=175u l=0.45u ng=10 as=38.5p ad=33.25p ps=214.4u pd=178.8u $ 4 mA, 70 fF drain
-XQtop1 Ctop BL Etop1 VEE npn13G2 Nx=5 $ four separate draws, 0.2 mA per emitter
+XMtop TOP VG Ctop VEE sg13_hv_nmos w=130u l=0.45u ng=8 as=29.6p ad=24.7p ps=166u pd=133u $ 55 fF drain, the output pair's degeneration capacitor
+XQtop1 Ctop BL Etop1 VEE npn13G2 Nx=5 $ three separate draws, 0.2 mA per emitter
 XQtop2 Ctop BL Etop2 VEE npn13G2 Nx=5
 XQtop3 Ctop BL Etop3 VEE npn13G2 Nx=5
-XQtop4 Ctop BL Etop4 VEE npn13G2 Nx=5
 XRtop1 Etop1 VEE VEE rppd w=2u l=9u b=0 m=12 $ 12 units per mA, about 0.1 V
 XRtop2 Etop2 VEE VEE rppd w=2u l=9u b=0 m=12
 XRtop3 Etop3 VEE VEE rppd w=2u l=9u b=0 m=12
-XRtop4 Etop4 VEE VEE rppd w=2u l=9u b=0 m=12
 XMktop VEE VK Ctop Ctop sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ clamp only, off in run
-XMton TON VG Cton VEE sg13_hv_nmos w=175u l=0.45u ng=10 as=38.5p ad=33.25p ps=214.4u pd=178.8u $ 4 mA, 70 fF drain
-XQton1 Cton BL Eton1 VEE npn13G2 Nx=5 $ four separate draws, 0.2 mA per emitter
+XMton TON VG Cton VEE sg13_hv_nmos w=130u l=0.45u ng=8 as=29.6p ad=24.7p ps=166u pd=133u $ 55 fF drain, the output pair's degeneration capacitor
+XQton1 Cton BL Eton1 VEE npn13G2 Nx=5 $ three separate draws, 0.2 mA per emitter
 XQton2 Cton BL Eton2 VEE npn13G2 Nx=5
 XQton3 Cton BL Eton3 VEE npn13G2 Nx=5
-XQton4 Cton BL Eton4 VEE npn13G2 Nx=5
 XRton1 Eton1 VEE VEE rppd w=2u l=9u b=0 m=12 $ 12 units per mA, about 0.1 V
 XRton2 Eton2 VEE VEE rppd w=2u l=9u b=0 m=12
 XRton3 Eton3 VEE VEE rppd w=2u l=9u b=0 m=12
-XRton4 Eton4 VEE VEE rppd w=2u l=9u b=0 m=12
 XMkton VEE VK Cton Cton sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ clamp only, off in run
-XMtor TOR VG Ctor VEE sg13_hv_nmos w=20u l=0.45u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ 0.2 mA, only sets the cascode line
-XQtor Ctor BL Etor VEE npn13G2 Nx=1 $ 0.2 mA per emitter
-XRtor Etor VEE VEE rppd w=2u l=9u b=0 m=2 $ two units, about 0.12 V
+XMtor TOR VG Ctor VEE sg13_hv_nmos w=180u l=0.45u ng=6 as=43.2p ad=34.2p ps=242.9u pd=182.3u $ wider for the 0.70 V node
+XQtor Ctor BL Etor VEE npn13G2 Nx=10 $ 0.2 mA per emitter
+XRtor Etor VEE VEE rppd w=2u l=9u b=0 m=24 $ 12 units per mA, about 0.1 V
 XMktor VEE VK Ctor Ctor sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ clamp only, off in run
 
 * clock buffer stage tails
