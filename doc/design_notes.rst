@@ -615,6 +615,32 @@ too small on the parked switch Q4 at 6.5 and 7.2 ns. Its 29/64 records read
 running operating point. The staircase takes the run from 52.4 to 60.45 ns,
 and the model's replay and fit add about 30 s a corner.
 
+Held window in the output buffer (not landed)
+---------------------------------------------
+
+The held output comes within 1% of its final value only 34 to 42 ps after the
+hold edge at the pins, while H is within 1% from 16 to 22 ps. Probes of the
+output buffer on scratch copies of the sfdr bench at ss_hot put the late part
+in the replica path: the pole at K (R_L of 300 ohm into the Q8 bases) sat
+near 9 ps, and its error against the emitter zeros held the output off H for
+about 20 ps after H had settled. A buffer with the replica at Q6's current
+(equal emitter resistors), R_L of 150 ohm, so the pole at K is near 4 ps,
+emitter zeros at 3.5 ps, an 8 fF cap from K to VCC that damps Q8 into the
+comparator load, R_deg of 7 ohm and 4 mA tails opened the window in a full
+run of every bench (clean clone, ``.ci/run``): it started at 21.0 ps at tt,
+22.9 ps at ss_cold, 26.8 ps at ss_hot and 18.7 ps at ff_hot, the held SINAD
+rose to 56 to 62 dB, and model_agreement at ss_hot fell from 5.9 to 3.2 dB.
+It was not kept, for three reasons seen in that run. The power-down operating
+point of the wake bench at ss_hot and the dc bench's operating point in
+mismatch sample 1 failed with the kit's self-heating NaN, and with the old
+cascode line restored sample 8 failed instead, so the new buffer leaves
+Newton without a solution in some states and samples. The window started
+after 30 ps in two of the ten mismatch samples (30.9 and 31.7 ps). And the
+held third harmonic at ss_hot still moved by 2.9 dB between the reads at 45
+and 55 ps (-71.7, -70.0 and -68.8 dBc at 45, 49 and 55 ps, against -75.1,
+-71.9 and -69.7 dBc before). The macro keeps the old output buffer, and the
+held window stays a stretch row.
+
 CI time
 -------
 

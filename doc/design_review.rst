@@ -401,3 +401,52 @@ commit f6a5808.
        checks the law on a moving input (gaps 0.5 to 1.3 dB) and 29/64 is
        the row's check, with no parameter taken from either.
      - model bench at every corner (sfdr_fit_gap_db, sfdr_gap_db)
+   * - H2
+     - Q5 conducted at 1.476 V in the reset from run at tt, 24 mV inside the
+       1.5 V rule.
+     - Vce margin thin
+     - The helper's kick-cancelling device no longer pushes HG up while the
+       tails shut off, and both clock-line pull-ups engage together at
+       power-down. The highest Vce through wake-up, run, power-down by req
+       and reset is WAKEVCE.
+     - wake bench at every corner (vce_max)
+   * - H4
+     - The wake's thermal tail started at EN_CLK, because the bias-on state
+       parked both switch bases at VCC; the wake row read 14.7 to 17.7 ns.
+     - wake margin thin
+     - Static-track park: a park device in the clock buffer's first stage
+       holds the track line high and the hold line one swing lower from an
+       RC delay after EN_BIAS until EN_CLK (design notes, Static-track
+       park). The wake row reads WAKERANGE. With self-heating off on every
+       HBT of the core and the output buffer, a scratch wake run at tt gave
+       the same 4.35 ns as with it on, so the rest is not thermal.
+     - wake bench at every corner (wake); ``make level-shift``
+   * - J1
+     - A park with both switch lines at VCC - Vbe puts Q5 at 1.47 to 1.52 V
+       at ss_cold.
+     - breaks Vce rule
+     - Not used. The park keeps the hold line one CML swing below the track
+       line, so B and H stay at their track levels.
+     - wake bench at every corner (vce_max)
+   * - H6, J3, K2
+     - CI took 113 CPU-minutes on one host and 240 on another, and a later
+       machine may have two cores; the drawn blocks will add more.
+     - CI cut off on a small machine
+     - The sfdr bench starts with the clock pins balanced and reads from
+       10 ns, kept because it matches the old 25 ns record within 0.12 dB at
+       every corner (``make sfdr-settling``); its record's halves are held
+       within 1 dB. The circuit-2 fault is aimed at the model_curve bench,
+       and the wake bench's clock starts 2 ns before EN_BIAS. CI went from
+       BASECPU to FINALCPU CPU-minutes on this project's AMD EPYC host.
+     - sfdr bench (sfdr_halves, sfdr_halves_mismatch); ``make
+       sfdr-settling``; ``.ci/run`` under ``/usr/bin/time``
+   * - K3
+     - The held output reaches 1% only 34 to 44 ps after the hold edge,
+       through a second transient in the output buffer's replica path.
+     - held window narrow
+     - Open. A buffer with a faster replica path opened the window to 18.7
+       to 26.8 ps at the corners, but left Newton without an operating point
+       in two runs and two mismatch samples past 30 ps, so it was not kept
+       (design notes, Held window in the output buffer). The window stays a
+       stretch row.
+     - sfdr bench at every corner and mismatch sample (window_start, stretch)

@@ -36,6 +36,7 @@ Recorded runs outside CI keep their output in doc/runs/, with a hash of the netl
 | `make crossed` | crossed corners (supply, temperature and process pulled apart), extracted core |
 | `make level-shift` | the level shifters at VDDL 1.08 V with VCC 3.6 V, sf, -40 C |
 | `make overrange` | twice full scale at the pins, tt, ss_cold and ff_hot |
+| `make sfdr-settling` | the sfdr bench as it stands beside a start in hold with the record from 25 ns, at the four locked corners, to show its short settling holds |
 | `make sfdr-frequency` | SFDR against input frequency at tt, transistors with the extracted core beside the model fitted in the same run |
 | `make schematic` | the ac, sfdr, dc and pd benches with the core as schematic, the datasheet's schematic column |
 | `make noise` | noise estimate from .noise with the clock held in track |
