@@ -49,47 +49,52 @@ Recorded runs outside CI keep their output in doc/runs/, with a hash of the netl
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure per corner beside the schematic and the real-number model, with the main curves.
 
-The first table below is signoff's own summary (spec/table.md) of `signoff run signoff/sitar.toml --release`, run on a clean clone of commit f6a5808 after its `.ci/run` (2026-12-20), and the second that of `signoff run signoff/sitar_core.toml --release` on the same clone; both are copied unchanged. `.ci/run` itself passed in 18 min 35 s on 8 cores (124 CPU-minutes) with an empty HOME, ending SIGNOFF OPEN for signoff/sitar.toml and SIGNOFF PASS for signoff/sitar_core.toml, with the same figures. The release run of signoff/sitar_core.toml ended SIGNOFF PASS. The release run of signoff/sitar.toml ended SIGNOFF FAIL, because a release allows no open row and one row is missed. Every bench of signoff/sitar.toml simulates the drawn core's extraction (signoff's own, from the GDS that layout/sitar_core.py draws) with the other four blocks as schematics, which is why signoff labels the rows "on the schematic". Every run solves its own operating point at its own corner and mismatch sample, and every record that a row reads starts after the macro has settled thermally. Figures at a corner are the worst over tt, ss_cold, ss_hot and ff_hot, and the mismatch rows cover 10 fixed-seed samples at tt. The bench's comparators decide 50 ps after each hold edge at the pins, and the rows read the held output at 40 and 49 ps.
+The first table below is signoff's own summary (spec/table.md) of `signoff run signoff/sitar.toml` inside `.ci/run` on a clean clone of commit 6f9de08 (2026-12-20, empty HOME), and the second that of `signoff run signoff/sitar_core.toml` in the same run; both are copied unchanged. That run took 18 min 12 s on 8 cores (AMD EPYC) and 110 CPU-minutes, against 27 min 10 s and 134 CPU-minutes for the release's own `.ci/run` on the same host earlier the same day; both runs shared the host with other simulations. It ended SIGNOFF FAIL for signoff/sitar.toml, because the record-halves row missed at ss_cold before it was listed in signoff/pending, and SIGNOFF PASS for signoff/sitar_core.toml. The next commit lists that row as pending and changes nothing else that CI reads. The release runs (`--release`) were not run again for this state. Every bench of signoff/sitar.toml simulates the drawn core's extraction (signoff's own, from the GDS that layout/sitar_core.py draws) with the other four blocks as schematics, which is why signoff labels the rows "on the schematic". Every run solves its own operating point at its own corner and mismatch sample. Figures at a corner are the worst over tt, ss_cold, ss_hot and ff_hot, and the mismatch rows cover 10 fixed-seed samples at tt. The bench's comparators decide 50 ps after each hold edge at the pins, and the rows read the held output at 40 and 49 ps.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Tracks and holds: SINAD of the output read twice in every hold window against one fitted sine, typical | at least 30 | 53.174 | dB | tt | 53.174 | 53.174 | met on the schematic |
-| Tracks and holds: SINAD of the output read twice in every hold window against one fitted sine | at least 30 | 42.326 | dB | ss_hot | 42.326 | 53.174 | met on the schematic |
-| Track-mode differential -3 dB bandwidth from the 50 ohm source, core extracted | at least 10 | 22.149 | GHz | ss_hot | 22.149 | 33.98 | met on the schematic |
-| SFDR of the held samples, 300 mVppd 29/64 x 10 GHz tone at 10 GS/s | at least 40 | 62.117 | dB | ff_hot | 62.117 | 71.901 | met on the schematic |
-| SFDR in every fixed-seed mismatch sample at the typical corner | at least 40 | 62.922 | dB | tt sample 9 | 62.922 | 67.222 | met on the schematic |
-| Hold-mode feedthrough at 5 GHz, from a transient held in hold, against the track-mode gain at 5 GHz, core extracted | at most -34 | -45.893 | dB | ff_hot | -48.027 | -45.893 | met on the schematic |
-| From bias enable until the held output stays within 1% of its settled track value, sequencer timing | at most 20 | 17.646 | ns | tt | 14.746 | 17.646 | met on the schematic |
+| Tracks and holds: SINAD of the output read twice in every hold window against one fitted sine, typical | at least 30 | 53.066 | dB | tt | 53.066 | 53.066 | met on the schematic |
+| Tracks and holds: SINAD of the output read twice in every hold window against one fitted sine | at least 30 | 42.025 | dB | ss_hot | 42.025 | 53.066 | met on the schematic |
+| Track-mode differential -3 dB bandwidth from the 50 ohm source, core extracted | at least 10 | 22.15 | GHz | ss_hot | 22.15 | 33.98 | met on the schematic |
+| SFDR of the held samples, 300 mVppd 29/64 x 10 GHz tone at 10 GS/s | at least 40 | 62.042 | dB | ff_hot | 62.042 | 72.291 | met on the schematic |
+| SFDR in every fixed-seed mismatch sample at the typical corner | at least 40 | 63.964 | dB | tt sample 3 | 63.964 | 66.546 | met on the schematic |
+| Hold-mode feedthrough at 5 GHz, from a transient held in hold, against the track-mode gain at 5 GHz, core extracted | at most -34 | -45.903 | dB | ff_hot | -48.028 | -45.903 | met on the schematic |
+| From bias enable until the held output stays within 1% of its settled track value, sequencer timing | at most 20 | 10.745 | ns | ss_cold | 3.9452 | 10.745 | met on the schematic |
 | Active power from every supply while tracking and holding the tone | at most 180 | 136.23 | mW | tt | 136.23 | 136.23 | met on the schematic |
-| Power-down current into the macro's VCC, VDDL and IREF pins, 85 C and 3.6 V | at most 50 | 11.08 | uA | ss_cold temp=85 vdd=3.6 | 8.8473 | 11.08 | met on the schematic |
-| Model: lowest SFDR over 300 mVppd tones from 0.1 to 4.9 GHz at 10 GS/s, parameters from this corner's block runs | at least 38 | 59.617 | dB | ff_hot | 59.617 | 68.544 | met on the schematic |
-| Magnitude of the difference between model and transistor SFDR at the 29/64 x 10 GHz tone, same corner | at most 3 | 5.9437 | dB | ss_hot | 1.211 | 5.9437 | missed on the schematic |
-| Highest collector-emitter voltage of any macro HBT above 10 uA, through wake-up, run and power-down entry | at most 1.5 | 1.4761 | V | tt | 1.3777 | 1.4761 | met on the schematic |
+| Power-down current into the macro's VCC, VDDL and IREF pins, 85 C and 3.6 V | at most 50 | 11.089 | uA | ss_cold temp=85 vdd=3.6 | 8.8939 | 11.089 | met on the schematic |
+| Model: lowest SFDR over 300 mVppd tones from 0.1 to 4.9 GHz at 10 GS/s, parameters from this corner's block runs | at least 38 | 59.617 | dB | ff_hot | 59.617 | 68.543 | met on the schematic |
+| Magnitude of the difference between model and transistor SFDR at the 29/64 x 10 GHz tone, same corner | at most 3 | 6.4245 | dB | ss_hot | 1.0227 | 6.4245 | missed on the schematic |
+| Highest collector-emitter voltage of any macro HBT above 10 uA, through wake-up, run and power-down entry | at most 1.5 | 1.4356 | V | ss_cold | 1.3868 | 1.4356 | met on the schematic |
 | HBT bases with no DC path below 100 kohm to a supply in power-down | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Phase margin of the bias helper loop, the macro's only feedback loop | at least 45 | 74.388 | deg | ff_hot | 74.388 | 77.112 | met on the schematic |
+| Phase margin of the bias helper loop, the macro's only feedback loop | at least 45 | 73.708 | deg | ff_hot | 73.708 | 76.213 | met on the schematic |
 | Failed checks of the sequencer's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sequencer outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed sequencer, slow and fast corners | at least 0 | 3.583 | ns | tt | 3.583 | 3.583 | met |
 | Worst hold slack of the routed sequencer, slow and fast corners | at least 0 | 0.142 | ns | tt | 0.142 | 0.142 | met |
 | Router violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Stretch: track-mode bandwidth | at least 14 | 22.149 | GHz | ss_hot | 22.149 | 33.98 | met on the schematic (stretch) |
-| Stretch: SFDR on transistors | at least 45 | 62.117 | dB | ff_hot | 62.117 | 71.901 | met on the schematic (stretch) |
-| Untrimmed input-referred offset, each mismatch sample | no limit | 8.2093 | mV | tt sample 1 | -32.091 | 27.306 | measured on the schematic (stretch) |
-| Mismatch sigma of the untrimmed input-referred offset | no limit | 18.602 | mV | tt, sigma of 10 samples | 18.602 | 18.602 | measured on the schematic (stretch) |
-| Highest collector-emitter voltage of any bench comparator HBT above 10 uA, through wake-up, run and power-down entry | at most 1.5 | 1.1287 | V | ss_cold | 1.0079 | 1.1287 | met on the schematic |
-| Design target for the mismatch sigma of the untrimmed input-referred offset | at most 10 | 18.602 | mV | tt, sigma of 10 samples | 18.602 | 18.602 | missed on the schematic (stretch) |
-| Design target for the relative mismatch sigma of the static gain | at most 0.02 | 0.016638 |  | tt, sigma/mean of 10 samples | 0.016638 | 0.016638 | met on the schematic (stretch) |
-| Held window: first instant after the hold edge at the pins from which every held sample stays within 1% of the tone's amplitude of its read at the comparators' decision | at most 30 | 42.323 | ps | ss_hot | 33.564 | 42.323 | missed on the schematic (stretch) |
+| Stretch: track-mode bandwidth | at least 14 | 22.15 | GHz | ss_hot | 22.15 | 33.98 | met on the schematic (stretch) |
+| Stretch: SFDR on transistors | at least 45 | 62.042 | dB | ff_hot | 62.042 | 72.291 | met on the schematic (stretch) |
+| Untrimmed input-referred offset, each mismatch sample | no limit | -2.8568 | mV | tt sample 1 | -6.3844 | 22.211 | measured on the schematic (stretch) |
+| Mismatch sigma of the untrimmed input-referred offset | no limit | 9.6628 | mV | tt, sigma of 10 samples | 9.6628 | 9.6628 | measured on the schematic (stretch) |
+| Highest collector-emitter voltage of any bench comparator HBT above 10 uA, through wake-up, run and power-down entry | at most 1.5 | 1.1305 | V | ss_cold | 1.0074 | 1.1305 | met on the schematic |
+| Design target for the mismatch sigma of the untrimmed input-referred offset | at most 10 | 9.6628 | mV | tt, sigma of 10 samples | 9.6628 | 9.6628 | met on the schematic (stretch) |
+| Design target for the relative mismatch sigma of the static gain | at most 0.02 | 0.0177 |  | tt, sigma/mean of 10 samples | 0.0177 | 0.0177 | met on the schematic (stretch) |
+| Held window: first instant after the hold edge at the pins from which every held sample stays within 1% of the tone's amplitude of its read at the comparators' decision | at most 30 | 42.505 | ps | ss_hot | 33.766 | 42.505 | missed on the schematic (stretch) |
+| Model: SFDR of the static curve alone, fitted on the whole track path at this corner, 300 mVppd at the pins | at least 38 | 63.768 | dB | tt | 63.768 | 63.768 | met on the schematic |
+| Settled record: magnitude of the difference between the SFDR of the sfdr record's first and second 32 samples, each fitted at the tone's frequency | at most 1 | 1.4648 | dB | ss_cold | 0.0258 | 1.4648 | missed on the schematic |
+| Settled record in every fixed-seed mismatch sample at the typical corner | at most 1 | 0.0981 | dB | tt sample 5 | 0.0212 | 0.0981 | met on the schematic |
 
-One row is missed: the model's agreement with the transistors at the 29/64 tone, 5.9 dB at ss_hot against 3 dB (1.2 dB at tt, 2.0 dB at ss_cold and 1.6 dB at ff_hot). It stands in signoff/pending with the reason, so the macro's configuration ends SIGNOFF OPEN and `--release` does not pass. The model's track law comes from a staircase of levels in the model bench's clocked run, and three forms of it were tried; at ss_hot the held output is still settling when the comparators decide, which no track law reproduces (design notes, Acquisition law from a staircase). Two stretch rows are missed and gate nothing: the held window starts 33.6 to 42.3 ps after the hold edge against the 30 ps target, and the offset sigma is 18.6 mV against 10 mV.
+Two rows are missed and stand in signoff/pending with their reasons. The model's agreement with the transistors at the 29/64 tone reads 6.4 dB at ss_hot against 3 dB (1.2, 1.0 and 1.6 dB at tt, ss_cold and ff_hot); at ss_hot the held output is still settling when the comparators decide (design notes, Acquisition law from a staircase). The SFDR of the sfdr record's two halves differs by 1.46 dB at ss_cold against 1 dB; the bench's 10 ns record start was checked against the old 25 ns start before the static-track park was added and is not yet checked again. The held window is a stretch row and still starts 33.8 to 42.5 ps after the hold edge against the 30 ps target. A faster output buffer that opened it to 18.7 to 26.8 ps was not kept (design notes, Held window in the output buffer).
+
+With the static-track park the wake row reads 3.9 to 10.7 ns (14.7 to 17.7 ns before) and the highest Vce of a conducting HBT is 1.436 V (1.476 V before).
 
 The drawn core's own configuration, signoff/sitar_core.toml, passes DRC and LVS, and holds its feedthrough row on the extraction alone, the other blocks as schematics.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Hold-mode feedthrough at 5 GHz, from a transient held in hold, against the track-mode gain at 5 GHz, core drawn and extracted, the other blocks as schematic | at most -34 | -45.893 | dB | ff_hot | -48.027 | -45.893 | met |
+| Hold-mode feedthrough at 5 GHz, from a transient held in hold, against the track-mode gain at 5 GHz, core drawn and extracted, the other blocks as schematic | at most -34 | -45.903 | dB | ff_hot | -48.028 | -45.903 | met |
 
-Four planted faults are shown caught in the same runs: C_FF wired to its own side in schematic and layout (feedthrough, -21.9 to -23.9 dB against -34 dB at every corner) and one C_FF base drawn to the wrong side in the layout alone (LVS), both in signoff/sitar_core.toml; R_ED entered as ten units side by side in schematic and layout (the model's SFDR, 28.0 to 34.3 dB against 38 dB at every corner) and the sequencer's count no longer clamped below 2 (the logic bench, 288 failed checks), both in signoff/sitar.toml. Runs outside the locked corners (crossed corners, the level shifters' worst supply pair, twice full scale, SFDR against frequency, the schematic core, noise and the degeneration zero) are recorded in doc/runs/ and summarised in the design notes and the datasheet.
+Four planted faults are shown caught in the same runs: C_FF wired to its own side in schematic and layout (feedthrough) and one C_FF base drawn to the wrong side in the layout alone (LVS), both in signoff/sitar_core.toml; R_ED entered as ten units side by side in schematic and layout (the model's static curve, model_curve_sfdr at tt) and the sequencer's count no longer clamped below 2 (the logic bench), both in signoff/sitar.toml. Runs outside the locked corners (crossed corners, the level shifters' worst supply pair, twice full scale, SFDR against frequency, the sfdr bench's settling, the schematic core, noise and the degeneration zero) are recorded in doc/runs/ and summarised in the design notes and the datasheet.
 
 ## Layout of the repository
 
