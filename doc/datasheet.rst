@@ -165,14 +165,16 @@ The sequencer releases EN_BIAS at the first clock edge after the synchronized
 request (two to three cycles after req rises), EN_CLK one cycle later, and
 READY max(ready_cycles, 2) cycles after EN_BIAS. When req falls, READY and
 EN_CLK fall at the next edge after the synchronized request and EN_BIAS one
-edge later, so the clock followers are parked before the tails turn off. A
-request that falls and returns during the count or the shutdown takes the
-macro through at least one cycle of power-down before EN_BIAS rises again, and
-the count restarts from zero. With the default count (0, 1 or 2) READY rises
-20 ns after EN_BIAS, and the held output is within 1% of its settled value
-14.7 to 17.6 ns after EN_BIAS on transistors at the four corners [CI], so the
-default leaves at least 2.4 ns of margin. Set ready_cycles to 3 or more for
-more margin. A system simulation with the real-number model must place READY
+edge later, so the macro tracks statically for that cycle and the clock
+followers are parked before the tails turn off. A request that falls and
+returns during the count or the shutdown takes the macro through at least one
+cycle of power-down before EN_BIAS rises again, and the count restarts from
+zero. With the default count (0, 1 or 2) READY rises 20 ns after EN_BIAS, and
+the held output is within 1% of its settled value 4.3 ns (tt), 10.7 ns
+(ss_cold), 5.8 ns (ss_hot) and 3.9 ns (ff_hot) after EN_BIAS on transistors
+[CI]. The ss_cold figure is set by the first hold after the clock starts,
+which can be cut short because EN_CLK is not synchronous to the 10 GHz clock.
+A system simulation with the real-number model must place READY
 from these transistor figures and not from the model's own wake (12.4 to
 13.1 ns [MOD]), because the model's gain rise is fitted under a tone and has
 no thermal drift of the offset.

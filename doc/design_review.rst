@@ -408,7 +408,7 @@ commit f6a5808.
      - The helper's kick-cancelling device no longer pushes HG up while the
        tails shut off, and both clock-line pull-ups engage together at
        power-down. The highest Vce through wake-up, run, power-down by req
-       and reset is WAKEVCE.
+       and reset is 1.436 V (Q5N at ss_cold) in the last full run.
      - wake bench at every corner (vce_max)
    * - H4
      - The wake's thermal tail started at EN_CLK, because the bias-on state
@@ -417,7 +417,7 @@ commit f6a5808.
      - Static-track park: a park device in the clock buffer's first stage
        holds the track line high and the hold line one swing lower from an
        RC delay after EN_BIAS until EN_CLK (design notes, Static-track
-       park). The wake row reads WAKERANGE. With self-heating off on every
+       park). The wake row reads 3.9 to 10.7 ns in the last full run. With self-heating off on every
        HBT of the core and the output buffer, a scratch wake run at tt gave
        the same 4.35 ns as with it on, so the rest is not thermal.
      - wake bench at every corner (wake); ``make level-shift``
@@ -437,7 +437,8 @@ commit f6a5808.
        every corner (``make sfdr-settling``); its record's halves are held
        within 1 dB. The circuit-2 fault is aimed at the model_curve bench,
        and the wake bench's clock starts 2 ns before EN_BIAS. CI went from
-       BASECPU to FINALCPU CPU-minutes on this project's AMD EPYC host.
+       134 to 110 CPU-minutes on the same AMD EPYC host, short of the
+       35 CPU-minutes asked; more is still to be given back.
      - sfdr bench (sfdr_halves, sfdr_halves_mismatch); ``make
        sfdr-settling``; ``.ci/run`` under ``/usr/bin/time``
    * - K3
