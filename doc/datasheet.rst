@@ -185,7 +185,8 @@ no thermal drift of the offset.
    Wake-up from power-down at tt with 75 mV static at the pins, then a
    power-down entry by req (extracted core, sequencer in co-simulation). Drawn
    by ``make figures`` (scripts/plot_datasheet.py) from the wake bench run
-   recorded in doc/runs/figures.txt.
+   recorded in doc/runs/figures.txt. This curve was drawn before the static-track
+   park and has not been drawn again, so it shows the old 17.6 ns wake at tt.
 
 Performance
 -----------
