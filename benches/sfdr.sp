@@ -33,11 +33,12 @@ VCKN ckn_a 0 pulse({vcm+0.15} {vcm-0.15} 0 20p 20p 30p 100p)
 RCKP ckp_s ckp 50
 RCKN ckn_s ckn 50
 
-* Both pins start at vcm and reach the clock over its first edge. The
-* operating point then splits every clock-driven pair's current as the clock
-* does on average, so the run starts near its clocked dissipation; a start in
-* hold (balanced=0) drifted for over 20 ns.
-.param balanced=1
+* With balanced=1 both pins start at vcm and reach the clock over its first
+* edge, so every clock-driven pair starts at its clocked average current. That
+* start with a record from 10 ns matched the start in hold within 0.12 dB
+* before the static-track park, but read 0.9 dB low at ss_cold after it, so
+* the bench starts in hold and reads from 25 ns.
+.param balanced=0
 VCKPS ckp_s ckp_a pwl(0 {0.15*balanced} 20p 0)
 VCKNS ckn_s ckn_a pwl(0 {-0.15*balanced} 20p 0)
 
@@ -50,7 +51,7 @@ XCMP outp outn stp stn vccb 0 sitar_comparator_pair
 * The record starts at `settle`, a whole number of clock periods, after the
 * HBTs' heating (about 5 ns) has settled. make sfdr-settling compares it with
 * a start in hold and a record from 25 ns.
-.param settle=10n
+.param settle=25n
 .csparam settle={settle}
 .control
 save v(outp) v(outn) v(inp) v(inn) v(vcc) v(vddl) v(iref) i(VCC) i(VDDL) i(VIREF)

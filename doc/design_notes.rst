@@ -649,7 +649,7 @@ The release's CI took 113 CPU-minutes on the host that landed it and
 budget beside the wall time. Three changes give time back without dropping a
 corner, a sample or a record.
 
-The sfdr bench started in hold and read its record from 25 ns, because every
+The sfdr bench starts in hold and reads its record from 25 ns, because every
 HBT then heats towards its clocked dissipation for tens of ns. Shortening
 that start alone does not work. In scratch 40 ns runs (before the output
 buffer change) the SFDR of a record starting at 10, 15, 20 and 24 ns differed
@@ -659,9 +659,13 @@ from the 25 ns record by -5.0, +0.5, -0.7 and -0.2 dB at tt, and by up to
 so it was not used. The bench now starts with both clock pins at the common
 mode in the operating point and reaches the clock over its first edge, so
 every clock-driven pair starts at its clocked average current and the run
-starts near its clocked dissipation. From that start the SFDR stays within
+starts near its clocked dissipation. From that start the SFDR stayed within
 0.12 dB of its settled value from 8 ns on at every corner, and the record
-starts at 10 ns. ``make sfdr-settling`` runs the bench as it stands beside
+started at 10 ns. After the static-track park was merged, the full run read
+the record's halves 1.46 dB apart at ss_cold and the record 70.6 dB, against
+71.5 dB from the start in hold with the record from 25 ns, so the short start
+failed the 0.5 dB rule there and the bench was set back to the start in hold
+and the 25 ns record. The balanced start stays in the deck as a parameter. ``make sfdr-settling`` runs the bench as it stands beside
 the old start in hold with the record from 25 ns, at the four locked corners,
 and doc/runs/sfdr_settling.txt keeps the last record. The bench also prints
 the SFDR of each 32-sample half of its record, each fitted at the tone's

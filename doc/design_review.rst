@@ -432,13 +432,13 @@ commit f6a5808.
      - CI took 113 CPU-minutes on one host and 240 on another, and a later
        machine may have two cores; the drawn blocks will add more.
      - CI cut off on a small machine
-     - The sfdr bench starts with the clock pins balanced and reads from
-       10 ns, kept because it matches the old 25 ns record within 0.12 dB at
-       every corner (``make sfdr-settling``); its record's halves are held
-       within 1 dB. The circuit-2 fault is aimed at the model_curve bench,
-       and the wake bench's clock starts 2 ns before EN_BIAS. CI went from
-       134 to 110 CPU-minutes on the same AMD EPYC host, short of the
-       35 CPU-minutes asked; more is still to be given back.
+     - The circuit-2 fault is aimed at the model_curve bench, and the wake
+       bench's clock starts 2 ns before EN_BIAS. The sfdr bench prints its
+       record's halves, held within 1 dB. A balanced start with a record
+       from 10 ns was built and then set aside, because with the park it
+       read 0.9 dB low at ss_cold. CI went from 134 to 110 CPU-minutes on
+       the same AMD EPYC host with that start, so less is given back now;
+       the 35 CPU-minutes asked are not reached.
      - sfdr bench (sfdr_halves, sfdr_halves_mismatch); ``make
        sfdr-settling``; ``.ci/run`` under ``/usr/bin/time``
    * - K3

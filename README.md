@@ -49,7 +49,7 @@ Recorded runs outside CI keep their output in doc/runs/, with a hash of the netl
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure per corner beside the schematic and the real-number model, with the main curves.
 
-The first table below is signoff's own summary (spec/table.md) of `signoff run signoff/sitar.toml` inside `.ci/run` on a clean clone of commit 6f9de08 (2026-12-20, empty HOME), and the second that of `signoff run signoff/sitar_core.toml` in the same run; both are copied unchanged. That run took 18 min 12 s on 8 cores (AMD EPYC) and 110 CPU-minutes, against 27 min 10 s and 134 CPU-minutes for the release's own `.ci/run` on the same host earlier the same day; both runs shared the host with other simulations. It ended SIGNOFF FAIL for signoff/sitar.toml, because the record-halves row missed at ss_cold before it was listed in signoff/pending, and SIGNOFF PASS for signoff/sitar_core.toml. The next commit lists that row as pending and changes nothing else that CI reads. The release runs (`--release`) were not run again for this state. Every bench of signoff/sitar.toml simulates the drawn core's extraction (signoff's own, from the GDS that layout/sitar_core.py draws) with the other four blocks as schematics, which is why signoff labels the rows "on the schematic". Every run solves its own operating point at its own corner and mismatch sample. Figures at a corner are the worst over tt, ss_cold, ss_hot and ff_hot, and the mismatch rows cover 10 fixed-seed samples at tt. The bench's comparators decide 50 ps after each hold edge at the pins, and the rows read the held output at 40 and 49 ps.
+The first table below is signoff's own summary (spec/table.md) of `signoff run signoff/sitar.toml` inside `.ci/run` on a clean clone of commit 6f9de08 (2026-12-20, empty HOME), and the second that of `signoff run signoff/sitar_core.toml` in the same run; both are copied unchanged. That run took 18 min 12 s on 8 cores (AMD EPYC) and 110 CPU-minutes, against 27 min 10 s and 134 CPU-minutes for the release's own `.ci/run` on the same host earlier the same day; both runs shared the host with other simulations. It ended SIGNOFF FAIL for signoff/sitar.toml, because the record-halves row missed at ss_cold, and SIGNOFF PASS for signoff/sitar_core.toml. The sfdr bench was then set back to its start in hold (below). The release runs (`--release`) were not run again for this state. Every bench of signoff/sitar.toml simulates the drawn core's extraction (signoff's own, from the GDS that layout/sitar_core.py draws) with the other four blocks as schematics, which is why signoff labels the rows "on the schematic". Every run solves its own operating point at its own corner and mismatch sample. Figures at a corner are the worst over tt, ss_cold, ss_hot and ff_hot, and the mismatch rows cover 10 fixed-seed samples at tt. The bench's comparators decide 50 ps after each hold edge at the pins, and the rows read the held output at 40 and 49 ps.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -84,7 +84,7 @@ The first table below is signoff's own summary (spec/table.md) of `signoff run s
 | Settled record: magnitude of the difference between the SFDR of the sfdr record's first and second 32 samples, each fitted at the tone's frequency | at most 1 | 1.4648 | dB | ss_cold | 0.0258 | 1.4648 | missed on the schematic |
 | Settled record in every fixed-seed mismatch sample at the typical corner | at most 1 | 0.0981 | dB | tt sample 5 | 0.0212 | 0.0981 | met on the schematic |
 
-Two rows are missed and stand in signoff/pending with their reasons. The model's agreement with the transistors at the 29/64 tone reads 6.4 dB at ss_hot against 3 dB (1.2, 1.0 and 1.6 dB at tt, ss_cold and ff_hot); at ss_hot the held output is still settling when the comparators decide (design notes, Acquisition law from a staircase). The SFDR of the sfdr record's two halves differs by 1.46 dB at ss_cold against 1 dB; the bench's 10 ns record start was checked against the old 25 ns start before the static-track park was added and is not yet checked again. The held window is a stretch row and still starts 33.8 to 42.5 ps after the hold edge against the 30 ps target. A faster output buffer that opened it to 18.7 to 26.8 ps was not kept (design notes, Held window in the output buffer).
+One row is missed and stands in signoff/pending with its reason: the model's agreement with the transistors at the 29/64 tone reads 6.4 dB at ss_hot against 3 dB (1.2, 1.0 and 1.6 dB at tt, ss_cold and ff_hot); at ss_hot the held output is still settling when the comparators decide (design notes, Acquisition law from a staircase). In the run above the sfdr bench started with the clock pins balanced and read from 10 ns, and the halves of its record differed by 1.46 dB at ss_cold; the bench now starts in hold and reads from 25 ns again (design notes, CI time), and its sfdr rows were run again that way with `signoff sim` at the four corners and the ten samples. The held window is a stretch row and still starts 33.8 to 42.5 ps after the hold edge against the 30 ps target. A faster output buffer that opened it to 18.7 to 26.8 ps was not kept (design notes, Held window in the output buffer).
 
 With the static-track park the wake row reads 3.9 to 10.7 ns (14.7 to 17.7 ns before) and the highest Vce of a conducting HBT is 1.436 V (1.476 V before).
 
