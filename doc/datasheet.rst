@@ -54,16 +54,21 @@ Pins
        mode.
    * - CKP, CKN
      - in
-     - CML, common mode VCC - 0.3 V, 300 mV per side
-     - 10 GHz, 100 ohm termination. The samplers track while CKP is high.
+     - CML, common mode VCC - 0.3 V, 150 mVpp per side at the pins
+       (300 mVppd)
+     - 10 GHz, 100 ohm termination. The benches drive 300 mVpp per side
+       from 50 ohm, which the termination halves. The samplers track while
+       CKP is high.
    * - OUTP, OUTN
      - out
      - common mode about VCC - 1.2 V, about 250 mVppd at full scale
-     - Drives a comparator pair of about 100 fF per side with wiring. The
-       held sample is within 1% from 35 to 63 ps after CKP falls at the pins
-       at tt. The comparators must decide between 43 and 58 ps after CKP
-       falls, which covers every corner and mismatch sample (see Held
-       window).
+     - The figures are with the benches' comparator pair as the load: each
+       of its two comparators puts an input device of about 20 fF and 10 fF
+       of wiring on each output, about 60 fF per side. The held sample is
+       within 1% from 35 to 63 ps after CKP falls at the pins at tt. With
+       that load a decision between 43 and 58 ps after CKP falls covers
+       every corner and mismatch sample (see Held window). A heavier load
+       opens the window later.
    * - IREF
      - in
      - 100 uA into the pin
@@ -141,7 +146,9 @@ Modes and sequencing
      - 0
      - 0
      - IREF is open, every tail is off, and the hold nodes and clock followers
-       are pulled to VCC. At most 11.1 uA at 85 C and 3.6 V.
+       are pulled to VCC. At most 11.1 uA at 85 C and 3.6 V, which includes
+       the comparators' input base current, drawn from VCC through the
+       output buffer and out of OUTP and OUTN.
    * - bias on, first step
      - 1
      - 0
@@ -172,8 +179,9 @@ cycle of power-down before EN_BIAS rises again, and the count restarts from
 zero. With the default count (0, 1 or 2) READY rises 20 ns after EN_BIAS, and
 the held output is within 1% of its settled value 4.3 ns (tt), 10.7 ns
 (ss_cold), 5.8 ns (ss_hot) and 3.9 ns (ff_hot) after EN_BIAS on transistors
-[CI]. The ss_cold figure is set by the first hold after the clock starts,
-which can be cut short because EN_CLK is not synchronous to the 10 GHz clock.
+[PARK]. At every corner the first hold after EN_CLK can be cut short, because
+EN_CLK is not synchronous to the 10 GHz clock, so each corner's figure depends
+on where EN_CLK falls in the clock period; plan with the largest, 10.7 ns.
 A system simulation with the real-number model must place READY
 from these transistor figures and not from the model's own wake (12.4 to
 13.1 ns [MOD]), because the model's gain rise is fitted under a tone and has
@@ -191,10 +199,13 @@ no thermal drift of the offset.
 Performance
 -----------
 
-Each figure names its run. [CI] is the last full ``signoff run`` of the macro's
-configuration (``.ci/run`` on a clean clone of commit f6a5808, 18 min 35 s on
-8 cores), in which every bench simulates the core as extracted from its drawn
-layout and the other four blocks as schematics. [SCH] is ``make
+Each figure names its run. [CI] is the release's full ``signoff run`` of the
+macro's configuration (``.ci/run`` on a clean clone of commit f6a5808, 18 min
+35 s on 8 cores, before the static-track park; ``--release`` on the same clone
+printed the same figures), in which every bench simulates the core as
+extracted from its drawn layout and the other four blocks as schematics.
+[PARK] is the same run on a clean clone of commit 6f9de08, with the
+static-track park; the wake-up and Vce rows give its figures. [SCH] is ``make
 schematic`` (doc/runs/schematic.txt), the same benches with the core as its
 schematic. [MOD] is the model bench in the same full run: the real-number model
 with the parameters fitted at that corner, over 20 tones from 0.1 to 4.9 GHz
@@ -338,7 +349,7 @@ doc/runs/sfdr_frequency.txt), [NOISE] (``make noise``, doc/runs/noise.txt) and
      - 33.6
      -
      -
-   * - Feedthrough at 5 GHz (dB)
+   * - Feedthrough at 5 GHz, held up to 1 ns after a running clock (dB)
      - tt
      - -47.0
      - -47.9
@@ -365,25 +376,25 @@ doc/runs/sfdr_frequency.txt), [NOISE] (``make noise``, doc/runs/noise.txt) and
    * - Wake-up to 1% (ns)
      - tt
      - not run
-     - 17.6
+     - 4.3 [PARK]
      - 12.7 (gain)
      - at most 20
    * -
      - ss_cold
      - not run
-     - 14.7
+     - 10.7 [PARK]
      - 12.4 (gain)
      -
    * -
      - ss_hot
      - not run
-     - 17.3
+     - 5.8 [PARK]
      - 13.1 (gain)
      -
    * -
      - ff_hot
      - not run
-     - 15.4
+     - 3.9 [PARK]
      - 13.1 (gain)
      -
    * - Active power (mW)
@@ -392,7 +403,8 @@ doc/runs/sfdr_frequency.txt), [NOISE] (``make noise``, doc/runs/noise.txt) and
      - 136.2
      -
      - at most 180
-   * - Power-down current at 85 C, 3.6 V (uA)
+   * - Power-down current at 85 C, 3.6 V, with the comparators' base
+       current (uA)
      - tt
      - 9.2
      - 9.2
@@ -419,7 +431,7 @@ doc/runs/sfdr_frequency.txt), [NOISE] (``make noise``, doc/runs/noise.txt) and
    * - Highest conducting Vce (V)
      - all
      - not run
-     - 1.476 (tt)
+     - 1.436 (ss_cold) [PARK]
      -
      - at most 1.5
    * - Phase margin of the bias loop (deg)
@@ -428,6 +440,12 @@ doc/runs/sfdr_frequency.txt), [NOISE] (``make noise``, doc/runs/noise.txt) and
      - 74.4 (ff_hot)
      -
      - at least 45
+
+The feedthrough figure is for a hold of up to 1 ns after a running 10 GHz
+clock. With the clock frozen in hold, the output buffer's base current pulls
+the hold nodes down until the sampler followers conduct again, and the input
+then feeds through above -34 dB (design review, R1), so the feedthrough cannot
+be measured with a static clock.
 
 The model's bandwidth and feedthrough are its fitted parameters. Its
 wake-up figure is the model's own held output reaching 1% of its settled tone
@@ -438,10 +456,11 @@ defined in its own section below. The schematic column has no wake, Vce or
 loop runs, which were made on the extracted core alone.
 
 Offset and gain are untrimmed. Over the 10 fixed-seed mismatch samples at tt
-[CI] the input-referred offset spans -32.1 to +27.3 mV with a sigma of
-18.6 mV, and the static gain (pins to OUTP - OUTN) has a relative sigma of
-1.66% about 0.84. The design target for the offset sigma, 10 mV, is not met.
-The ADC's offset calibration must take it up.
+[CI] the input-referred offset spans -32.1 to +27.3 mV, and the static gain
+(pins to OUTP - OUTN) has a relative sigma of 1.66% about 0.84. The 10
+fixed-seed samples at tt gave an offset sigma of 9.66 mV in [PARK] and 18.6 mV
+in the release run [CI]: the 10 mV design target is not met, and the ADC's
+offset calibration must cover the larger figure.
 
 Noise is an estimate from ngspice's .noise of the track path with the clock
 held in track [NOISE]: ngspice's devices are silent in transient and it has no
@@ -458,9 +477,9 @@ Held window
 
 The held window is the span after CKP falls at the pins in which every one of
 the 64 held samples of the sfdr bench stays within 1% of the tone's amplitude
-of its value at the comparators' decision [CI]. The bench's comparators
-decide 50 ps after CKP falls at the pins, and the rows read the output at 40
-and 49 ps.
+of its value at the comparators' decision [CI]. The load is the bench's
+comparator pair, about 60 fF per side (Pins); its comparators decide 50 ps
+after CKP falls at the pins, and the rows read the output at 40 and 49 ps.
 
 .. list-table:: Held window at the output, 29/64 x 10 GHz tone, extracted core [CI]
    :header-rows: 1
@@ -484,13 +503,13 @@ and 49 ps.
      - 34.7 to 40.1
      - 58.3 to 63.5
 
-An ADC that uses SITAR must strobe its comparators between 43 and 58 ps after
-CKP falls at the pins, which lies inside the window at every corner and in
-every sample, less its own comparators' aperture. Before the window the
-output still rings from the hold step (2.7% of the amplitude, rms over the
-samples, at 24 ps at tt, from a scratch sfdr run that printed the same
-figures as [CI]), and after it the next track phase arrives through the output
-buffer.
+With that load, an ADC that uses SITAR must strobe its comparators between 43
+and 58 ps after CKP falls at the pins, which lies inside the window at every
+corner and in every sample, less its own comparators' aperture. A heavier load
+opens the window later. Before the window the output still rings from the hold
+step (2.7% of the amplitude, rms over the samples, at 24 ps at tt, from a
+scratch sfdr run that printed the same figures as [CI]), and after it the next
+track phase arrives through the output buffer.
 
 Main curves
 -----------
@@ -643,8 +662,9 @@ and the linear settling terms are taken out.
 tau_w is fitted so that the model's gain reaches 1% of its settled value
 when the transistors' held output does under the 23/64 tone. The wake row is
 read with a static input and includes the slow thermal drift of the offset,
-which the model does not have, so it reads 2 to 5 ns later (the Modes and
-sequencing section says which figure places READY).
+which the model does not have, so in [CI], before the static-track park, it
+read 2 to 5 ns later (the Modes and sequencing section says which figure
+places READY).
 
 The model reads within 2 dB of the transistors at 29/64 at tt, ss_cold and
 ff_hot. At ss_hot it reads 5.9 dB low, which misses the specification's
@@ -741,9 +761,14 @@ Integration notes
 
 The input termination has no DC path, so the driver must set the input
 common mode (VCC - 0.3 V). The clock must run before READY is trusted, which
-the sequencer's minimum count of 2 ensures. The ADC's comparators must
-decide between 43 and 58 ps after CKP falls at the pins (Held window). IREF
-must come from a source with compliance, because the macro opens the pin in
-power-down. Every HBT in the
-macro keeps its collector-emitter voltage at or below 1.5 V through wake-up,
-run and power-down entry, and every base has a DC path in power-down [CI].
+the sequencer's minimum count of 2 ensures. The wake figures are from
+power-down with VCC applied. After VCC first comes up, the cascode gate line
+charges from about 2 uA into 17 pF, which takes microseconds, and the first
+request must wait until it has; no power-on run is recorded here. With a load
+of about 60 fF per side the ADC's comparators must decide between 43 and 58 ps
+after CKP falls at the pins, and a heavier load opens the window later (Held
+window). Hold isolation cannot be measured with a static clock (Performance).
+IREF must come from a source with compliance, because the macro opens the pin
+in power-down. Every HBT in the macro keeps its collector-emitter voltage at
+or below 1.5 V through wake-up, run and power-down entry, and every base has a
+DC path in power-down [CI].

@@ -451,3 +451,10 @@ commit f6a5808.
        (design notes, Held window in the output buffer). The window stays a
        stretch row.
      - sfdr bench at every corner and mismatch sample (window_start, stretch)
+   * - L1
+     - Datasheet figures lacked their conditions: running clock, bench load,
+       EN_CLK phase, VCC already up, comparator base current; stale wake and
+       Vce rows; offset sigma from a low draw.
+     - integrator misled
+     - Stated in the datasheet and README.
+     - no run; documents only

@@ -88,6 +88,8 @@ One row is missed and stands in signoff/pending with its reason: the model's agr
 
 With the static-track park the wake row reads 3.9 to 10.7 ns (14.7 to 17.7 ns before) and the highest Vce of a conducting HBT is 1.436 V (1.476 V before).
 
+The 10 fixed-seed samples at tt gave an offset sigma of 9.66 mV in this run and 18.6 mV in the release run (`signoff run signoff/sitar.toml --release` on a clean clone of commit f6a5808): the 10 mV design target is not met, and the ADC's offset calibration must cover the larger figure.
+
 The drawn core's own configuration, signoff/sitar_core.toml, passes DRC and LVS, and holds its feedthrough row on the extraction alone, the other blocks as schematics.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
