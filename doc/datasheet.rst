@@ -62,13 +62,13 @@ Pins
    * - OUTP, OUTN
      - out
      - common mode about VCC - 1.2 V, about 250 mVppd at full scale
-     - The figures are with the benches' comparator pair as the load: each
-       of its two comparators puts an input device of about 20 fF and 10 fF
-       of wiring on each output, about 60 fF per side. The held sample is
-       within 1% from 35 to 63 ps after CKP falls at the pins at tt. With
-       that load a decision between 43 and 58 ps after CKP falls covers
-       every corner and mismatch sample (see Held window). A heavier load
-       opens the window later.
+     - The figures are with the benches' comparator pair as the load: by
+       its design values each of its two comparators puts an input device
+       of about 20 fF and 10 fF of wiring on each output, about 60 fF per
+       side. The held sample is within 1% from 35 to 63 ps after CKP falls
+       at the pins at tt. With that load a decision between 43 and 58 ps
+       after CKP falls covers every corner and mismatch sample (see Held
+       window). A heavier load opens the window later.
    * - IREF
      - in
      - 100 uA into the pin
@@ -207,9 +207,9 @@ extracted from its drawn layout and the other four blocks as schematics.
 [PARK] is the same run on a clean clone of commit 6f9de08, with the
 static-track park; the wake-up and Vce rows give its figures. [SCH] is ``make
 schematic`` (doc/runs/schematic.txt), the same benches with the core as its
-schematic. [MOD] is the model bench in the same full run: the real-number model
-with the parameters fitted at that corner, over 20 tones from 0.1 to 4.9 GHz
-and at the 29/64 tone. The recorded runs are [SWEEP] (``make sfdr-frequency``,
+schematic. [MOD] is the model bench in [CI]: the real-number model with the
+parameters fitted at that corner, over 20 tones from 0.1 to 4.9 GHz and at the
+29/64 tone. The recorded runs are [SWEEP] (``make sfdr-frequency``,
 doc/runs/sfdr_frequency.txt), [NOISE] (``make noise``, doc/runs/noise.txt) and
 [ED] (``make ed-zero``, doc/runs/ed_zero.txt). Limits are the specification's.
 
@@ -763,8 +763,9 @@ The input termination has no DC path, so the driver must set the input
 common mode (VCC - 0.3 V). The clock must run before READY is trusted, which
 the sequencer's minimum count of 2 ensures. The wake figures are from
 power-down with VCC applied. After VCC first comes up, the cascode gate line
-charges from about 2 uA into 17 pF, which takes microseconds, and the first
-request must wait until it has; no power-on run is recorded here. With a load
+charges from about 2 uA into 17 pF (the bias block's design values), which
+takes microseconds, and the first request must wait until it has; no power-on
+run is recorded here. With a load
 of about 60 fF per side the ADC's comparators must decide between 43 and 58 ps
 after CKP falls at the pins, and a heavier load opens the window later (Held
 window). Hold isolation cannot be measured with a static clock (Performance).
